@@ -1,0 +1,18 @@
+#!/usr/bin/env python3
+"""Conversion gain at the code the trim search picks against the model."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ferix import runs, spice  # noqa: E402
+
+corner = spice.corner_from_environment()
+code, in_range, table = runs.trimmed_code(corner)
+gain = runs.conversion_gain(corner, "cg", code, -40.0)
+print(f"code = {code}")
+print(f"model_in_range = {int(in_range)}")
+print(f"model_cg_db = {table[code]:.3f}")
+print(f"cg_db = {gain:.3f}")
+print(f"model_error_db = {abs(gain - table[code]):.3f}")

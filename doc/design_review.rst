@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification and the plan and tried to break it with concrete cases. A second reading
+of the plan added three cases on mode changes and stability. The table keeps each case
+that held, what we changed, and the run that covers it. Runs named here are benches of
+``signoff/ferix.toml`` unless they are marked as scratch runs, which were made once
+while designing and are not part of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - C_BC of about 40 fF a side with a stage gain near 12 pulls the input resistance
+       to a few ohms, so S11 and the gain collapse.
+     - fatal
+     - Cross-coupled cap_cmim of 32 fF, about 0.9 of C_BC, from each collector to the
+       opposite base. Neutralised, the pair still shows only about 30 ohm a side, so a
+       0.15 pF shunt at each pin and a 500 pH Lb form an L-match.
+     - sparam at every corner (S11 over 24.0 to 24.25 GHz at the trimmed code).
+       The differential stability factor is not printed yet.
+   * - R2
+     - A 0.5 to 1.5 times LNA current trim reaches only about -3 and +1.3 dB.
+     - serious
+     - The DAC spans 0.3 to 2 times the code-16 current. Code 16 sits near 13 dB at tt so
+       that most trims go down. The model takes the LNA's own gain at every code from AC
+       runs, not from f_T.
+     - cg (model against transistors at the trimmed code), selftrim at every corner.
+   * - R3
+     - A 110 pH collector tank detunes by several dB at the capacitor corners.
+     - fatal
+     - Lc of 330 pH with 320 ohm of rppd across it, so the tank's loaded Q is near 4.
+       The tank peaks at 24.1 GHz with the 38 fF couplers, and the gain moves by 0.3 dB
+       for Lc from 280 to 340 pH (scratch run).
+     - receive at every corner (untrimmed_spread, stretch).
+   * - R4
+     - A junction or weak-inversion detector read through one law is 1 to 2.5 dB off at
+       the corners, and the comparator offset budget is under 1 mV.
+     - serious
+     - A replica squarer driven from vtarget through an rppd divider shares the
+       detector's bias, and the comparator decides between the two. A preamplifier
+       ahead of the StrongARM latch takes the detector's ripple off the latch.
+     - tracking at every corner with three mismatch samples at tt.
+   * - R5
+     - The tester supplies no clock.
+     - serious
+     - The test clock is the IF tone through a limiter, divided by 2 in the logic. The
+       limiter's input load is the same with test_en high or low.
+     - selftrim (no clock source in the bench); the Icarus case with no clock edges.
+   * - R6
+     - A stuck or unknown comparator ends with done and a rail code.
+     - serious
+     - Two window strobes at the final code give in_range. Every decision is a flop with
+       a reset value, and an unknown comparator reads as 0.
+     - logic bench cases stuck at 0, stuck at 1 and unknown; selftrim prints its gain only
+       with done and in_range high.
+   * - R7
+     - The self-trim run was shorter than its search, and detector ripple could hide
+       0.4 dB.
+     - serious
+     - Three state clocks a bit; selftrim runs 560 ns and measures only after done.
+       The detector's filter has poles near 18 and 44 MHz; its ripple at balance is
+       about 0.08 dB (scratch run), and it settles to 1% in 56 ns at tt, so 1.5 state
+       clocks. What is left after the 40 ns decision delay is under 0.07 dB.
+     - selftrim at every corner.
+   * - R8
+     - The LO termination's centre tap had a DC path to a grounded source.
+     - serious
+     - cap_cmim DC blocks of 1 pF or more at lop and lon.
+     - Every RF bench drives the LO from 50 ohm a side to ground; power at tt.
+   * - R9
+     - A strong-inversion beta-multiplier moves the folding current by twice the rppd
+       spread.
+     - serious
+     - The beta-multiplier runs in weak inversion with 4 um long devices, so its current
+       goes as n U_T ln K / R and the quad's g_m follows 1/R like the IF load.
+     - receive at every corner (untrimmed_spread). The crossed rppd run is not built yet.
+   * - R10
+     - The CI time did not close.
+     - serious
+     - Timed, see Verification. Runs are cut to the settling they need plus two IF
+       periods, and the simulator runs at reltol 1e-3.
+     - CI's duration, recorded in Verification.
+   * - T1
+     - Dropping test_en stops the test clock, so a synchroniser clocked by it keeps its 1,
+       the chip keeps the searched code in receive mode, and a second search never
+       starts.
+     - serious
+     - test_en low clears the synchroniser, the search state, done and in_range
+       asynchronously, and they are released by two test clocks. The DAC takes trim[4:0]
+       straight from test_en, with no clock.
+     - logic bench: two searches with the second one missing its tone, and test_en
+       dropped during a strobe.
+   * - T2
+     - The cross-coupled capacitors add to C_BC in common mode. With the port's common
+       mode shorted, as by a balun with a grounded centre tap, the pair can oscillate;
+       the benches' 50 ohm a side hides it.
+     - serious
+     - Measured first: the port's common-mode resistance was negative, down to -2.2 ohm,
+       from 6 to 20 GHz. The collector coils now return to vdd through a shared 11 ohm
+       rppd, which a differential signal does not see, and the emitters through 16.5 ohm.
+     - lna_common_mode_stability at every corner: the least real part of the common-mode
+       port impedance from 0.1 to 100 GHz must stay positive, so no passive termination
+       from a short to an open can make the pair oscillate.
+   * - T3
+     - With test_en static, a search that starts as soon as the test clock runs works on a
+       tone that is still rising, picks code 31 and rejects a good part.
+     - serious
+     - The search starts only after SETTLE_CLOCKS test clocks (2048 in the product, 20 us
+       at 100 MHz; ngspice runs set 8).
+     - logic bench: a tone that rises over 10 us, searched with 2048 and with 8 clocks of
+       settling.

@@ -1,0 +1,96 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix. Scratch runs are single
+runs made while designing, outside CI. Figures are from the schematic.
+
+LNA input match too low
+-----------------------
+Neutralised at 0.9 of C_BC, the pair's differential input resistance stayed between
+50 and 60 ohm whatever Le was (160 to 300 pH, scratch runs at tt), so S11 sat near
+-6 dB. Cause: the input resistance is not only omega_T Le; the base coil's loss and
+the residual feedback through C_BC pull it down, and raising Le costs gain. Fix: an
+L-match, a 0.15 pF cap_cmim from each pin to vss with Lb raised to 500 pH. S11 is now
+-21 dB at the trimmed code at tt (sparam).
+
+Conversion gain 3.6 dB over its target
+--------------------------------------
+With the planned 80 fF couplers the gain at code 16 was 16.6 dB at tt with an ideal
+LO of 0.35 V peak (scratch run), against 13 dB. Cause: the fold node takes a larger
+share of the collector current than the plan's eta of 0.13, because the Lc tank
+resonates with the couplers rather than loading them. Fix: 38 fF couplers (5 um
+square), which put the gain at 13.1 dB in the same scratch run. The IF load was kept,
+so that its rppd still cancels the rppd in the folding current (R9).
+
+LNA negative common-mode resistance
+-----------------------------------
+The port's common-mode resistance was negative, down to -2.2 ohm at 16 GHz, from 6 to
+20 GHz (scratch AC run at tt). Cause: the neutralising capacitors add to C_BC in common
+mode, and below its resonance the collector tank is inductive. Fix: the collector coils
+return to vdd through a shared 11 ohm rppd, which carries no differential signal and
+costs 44 mV of headroom. The least common-mode resistance is now +0.06 ohm, at
+100 GHz where the pin capacitors dominate (cm_stability).
+
+Beta-multiplier copies off by half
+----------------------------------
+With the core nMOS 1 um long, DIBL in weak inversion moved the copies by +50%.
+Fix: 4 um core devices, and the sinks taken from a separate 8 um long mirror.
+
+Trim DAC glitch on the 15 to 16 carry
+-------------------------------------
+Switching the gates of the DAC's current cells made the 15 to 16 step glitch by 96 uA
+and settle in 143 ns, because the large gates share charge with the bias line.
+Fix: the cells are always on and pMOS switches steer their current to the output or
+to vss. The carry now settles to 0.2% in at most 58 ns.
+
+Detector slow tail
+------------------
+The first detector had 3 pF couplers and 102 kohm gate resistors. The gate capacitance
+rectified a little of the IF into a common-mode shift that the cell read as signal,
+with a 300 ns time constant, so 1% settling took 135 ns. Fix: 1 pF couplers, 15 kohm
+gate bias, smaller squarers (20 um by 0.25 um) on an 80 uA tail with 25 kohm loads.
+It now settles to 1% in 45 to 67 ns over the corners.
+
+Test clock input load changed with test_en
+------------------------------------------
+Gating the first stage's tail changed the IF input load from 68 to 123 kohm with
+test_en. The tail now runs in both modes. Its input gates moved from vdd to vdd - 0.2 V,
+because at ff_hot the input pair was in triode (V_DS 0.08 V).
+
+Comparator errors through the detector's impedance
+--------------------------------------------------
+The SR latch driven straight from the StrongARM outputs pulled the next decision, so
+at ff the output toggled every clock within 0.5 mV. Through the detector's 50 kohm
+output the latch's kickback moved the inputs by 0.5 V peak to peak, and 20 of 39
+decisions were wrong. Fix: the SR latch is driven through inverters, and a self-biased
+preamplifier sits ahead of the latch.
+
+Whole-circuit runs too slow for CI
+----------------------------------
+At reltol 1e-4 the whole analog circuit took 8 ms of CPU for each timepoint, with the
+timestep at 0.5 ps (9822 points for 5 ns), four times the plan's estimate. Fix: reltol
+1e-3, which keeps the 1 ps step limit and halves the time, and gain runs cut to 20 ns of
+settling and two IF periods.
+
+Detector reads the IF 1.3 dB high in the whole circuit
+------------------------------------------------------
+Alone, driven by a clean sine, the detector balanced within 0.1 dB of sqrt(2) vtarget / 10
+at every corner. In the whole circuit at tt with no mismatch it balanced at 51.1 mV
+instead of 59.4 mV, 1.3 dB high (scratch run). Cause: the IF nodes carry about 34 mV of
+common-mode ripple at 48 GHz from the quad, and the squarer reads any common-mode swing
+at its gates as signal, which the replica never sees. Fix: a 500 ohm and 0.2 pF low-pass
+at each detector input, pole near 1.6 GHz. The same run then balanced at 57.5 mV, 0.28 dB
+from the law.
+
+Detector tracking with mismatch (attempt 1, unmet)
+--------------------------------------------------
+With three mismatch samples a corner, the tracking bench read the gain 0.74 to 2.09 dB
+high where its two levels 2 dB either side of the test level bracketed the balance, and
+four of nine samples did not bracket it at all (tracking, schematic, vtarget static,
+input low-pass in place). Cause: the squarer devices are 20 um by 0.25 um, 5 um2, chosen
+for a small gate load against the 1 pF couplers. A millivolt of threshold mismatch
+between the detector and replica pairs moves the cells' current as much as a 1 dB change
+of IF power near the 60 mV test level. The bench now steps 4 dB either side. At tt it
+then read 1.13 and 1.19 dB high on two samples, and the third still did not bracket the
+balance. The next attempt enlarges the squarers to about 40 um2
+and recalibrates the taps for the larger gate load.

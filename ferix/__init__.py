@@ -1,0 +1,5 @@
+"""FERIX trim search and measurement helpers."""
+
+from . import measure, trim
+
+__all__ = ["measure", "trim"]

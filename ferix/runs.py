@@ -1,0 +1,43 @@
+"""Transistor runs that several command benches make, each in its own folder."""
+
+import numpy as np
+
+from ferix import decks, model, spice, trim
+from ferix.measure import fourier_amplitude, gain_db, read_wrdata
+
+STOP = 40e-9
+WINDOW = 2 / decks.IF_HZ
+
+
+def trimmed_code(corner):
+    """The code that the trim search picks against the model at CORNER."""
+    table = model.gain_table(corner)
+    code, in_range = trim.search(lambda trial: float(table[trial]), decks.TARGET_DB)
+    return code, in_range, table
+
+
+def receive(corner, name, code, dbm, lo_dbm=0.0, extra="", save="", stop=STOP):
+    """Receive-mode transient of ferix_analog; returns time and the vectors v(ifp)-v(ifn) and SAVE."""
+    lines = [
+        decks.supplies(),
+        decks.analog_top(code),
+        decks.rf_source(dbm) if dbm is not None else "",
+        decks.lo_source(lo_dbm),
+        decks.if_load(),
+        extra,
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {stop} {stop - WINDOW - 0.1e-9:.4g} 1p",
+        f"wrdata {name}.dat v(ifp)-v(ifn) {save}",
+        ".endc",
+    ]
+    spice.run(corner, name, "\n".join(lines))
+    count = 1 + len(save.split())
+    return read_wrdata(corner.folder / f"{name}.dat", count)
+
+
+def conversion_gain(corner, name, code, dbm):
+    """Conversion gain in dB over the last two IF periods."""
+    time, vectors = receive(corner, name, code, dbm)
+    amplitude = fourier_amplitude(time, vectors[0], decks.IF_HZ, periods=2)
+    return gain_db(amplitude, decks.available_peak(dbm))
