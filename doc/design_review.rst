@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+The plan was reviewed before any circuit was drawn, in reviews that were given only the
 specification and the plan and tried to break it with concrete cases. A second reading
 of the plan added three cases on mode changes and stability. The table keeps each case
 that held, what we changed, and the run that covers it. Runs named here are benches of

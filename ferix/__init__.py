@@ -1,4 +1,4 @@
-"""FERIX trim search and measurement helpers."""
+"""FERIX model, trim search, measurements and the benches' own ngspice runs."""
 
 from . import measure, trim
 
