@@ -122,8 +122,9 @@ the 8 cores, so CPU time is at most this:
    * - receive, power
      - 6 to 8 min
    * - selftrim
-     - over 60 min (the first run at tt, sharing the machine, was stopped by its 60 minute
-       limit; the limit is now 150 minutes)
+     - 60 to 75 min, 50 to 60 CPU minutes a corner (an earlier run at tt, sharing
+       the machine with 12 jobs, was stopped by its 60 minute limit; the limit is now
+       150 minutes)
    * - cg
      - 4 min
    * - compression
@@ -140,4 +141,5 @@ the 8 cores, so CPU time is at most this:
 CI does not stay under 30 minutes on 8 cores. The self-trim run is the longest job: 560 ns
 of the whole circuit at about 1.7 timepoints a picosecond and 4 to 5 ms a timepoint is
 60 to 80 CPU minutes a corner, and the three corners run side by side with about 100 more
-CPU minutes a corner of other benches. The whole run is expected near 80 minutes.
+CPU minutes a corner of other benches. The whole CI run on a clean clone took 87 minutes on 8 cores and 268 CPU minutes, with
+the three self-trim runs as the last jobs to finish and the planted faults after them.

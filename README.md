@@ -42,22 +42,22 @@ Every figure below comes from a simulation of the schematic, transistors with es
 wire loads, made by the named bench of `signoff/ferix.toml` at the corner given. Nothing
 has been drawn or extracted yet, so the rows that the specification judges on the
 extracted core are judged on the schematic for now. The worst figure over tt, ss_cold and
-ff_hot is given with its corner. The figures come from `signoff sim` runs of each bench
-made while closing this landing; CI's `signoff run` repeats every one of them.
+ff_hot is given with its corner. The figures come from CI's whole `signoff run` of this
+landing on a clean clone, which ended SIGNOFF OPEN.
 
 | Row | Figure | Limit | Worst figure | Bench, source |
 |---|---|---|---|---|
-| conversion_gain | cg.cg_db | 11 to 14 dB | 12.09 dB (tt), 12.19 (ss_cold), 12.50 (ff_hot) | cg, schematic |
-| s11 | sparam.s11_max_db | at most -8 dB | -12.3 dB (ss_cold) | sparam, schematic |
-| lna_noise_figure | noise.nf_lna_db | at most 5 dB | 2.63 dB (ff_hot) | noise, schematic (.noise) |
-| compression | compression.gain_drop_db | at most 1 dB | 0.42 dB (ss_cold) | compression, schematic |
-| lo_rf_isolation | isolation.lo_rf_db | at least 30 dB | 53.2 dB (ff_hot, mismatch sample 1) | isolation, schematic |
-| detector_tracking | tracking.error_db | at most 1 dB | unmet: 0.74 to 2.09 dB, and samples that do not bracket the balance | tracking, schematic |
+| conversion_gain | cg.cg_db | 11 to 14 dB | 12.14 dB (tt); 12.14 to 12.48 over the corners | cg, schematic |
+| s11 | sparam.s11_max_db | at most -8 dB | -12.1 dB (ss_cold) | sparam, schematic |
+| lna_noise_figure | noise.nf_lna_db | at most 5 dB | 2.62 dB (ff_hot) | noise, schematic (.noise) |
+| compression | compression.gain_drop_db | at most 1 dB | 0.43 dB (ss_cold) | compression, schematic |
+| lo_rf_isolation | isolation.lo_rf_db | at least 30 dB | 55.6 dB (tt, mismatch sample 1) | isolation, schematic |
+| detector_tracking | tracking.error_db | at most 1 dB | unmet: 1.13 and 1.19 dB on two samples at tt, the third does not bracket the balance | tracking, schematic |
 | power | power.total_mw | at most 20 mW (tt) | 9.04 mW | power, schematic |
 | dsb_noise_figure (stretch) | budget.dsb_nf_db | at most 8 dB | not built | budget, model |
-| untrimmed_spread (stretch) | receive.cg_db | 11.5 to 14.5 dB | 11.31 dB (ss_cold), 12.43 (tt), 11.97 (ff_hot) | receive, schematic |
-| receive_typical | receive.cg_db | 11 to 14 dB (tt) | 12.43 dB | receive, schematic |
-| selftrim | selftrim.cg_db | 11 to 14 dB | SELFTRIM_FIGURE | selftrim, schematic |
+| untrimmed_spread (stretch) | receive.cg_db | 11.5 to 14.5 dB | unmet: 11.17 dB (ss_cold); 12.33 (tt), 11.91 (ff_hot) | receive, schematic |
+| receive_typical | receive.cg_db | 11 to 14 dB (tt) | 12.33 dB | receive, schematic |
+| selftrim | selftrim.cg_db | 11 to 14 dB | 12.23 dB (tt); 12.23 to 12.48 over the corners, done and in_range high | selftrim, schematic |
 | cmfb_stability | cmfb_loop.pm_deg | at least 45 deg | 66.7 deg (ss_cold) | cmfb_loop, schematic |
 | bias_startup | startup.settle_us | at most 5 us | 0.51 us (ff_hot) | startup, schematic |
 | model_agreement | cg.model_error_db | at most 1 dB | 0.31 dB (ss_cold) | cg, model against schematic |
@@ -65,8 +65,8 @@ made while closing this landing; CI's `signoff run` repeats every one of them.
 | flow rows | flow.* | slack at least 0, no violation | not built | flow |
 | lna_common_mode_stability (own) | cm_stability.min_re_zcm_ohm | at least 0 ohm | +0.055 ohm (ss_cold) | cm_stability, schematic |
 
-The trimmed codes that the model's search picked were 12 at tt, 21 at ss_cold and 23 at
-ff_hot. The gains above are at those codes, RF -40 dBm.
+The trim search against the model picked code 14 at tt, 22 at ss_cold and 24 at ff_hot for
+the cg bench, and the self-trim run on the transistors found 15, 24 and 22.
 
 Rows not met, and parts of the specification not built yet, are listed in signoff/pending.
 
