@@ -46,8 +46,12 @@ while designing and are not part of CI.
      - serious
      - A replica squarer driven from vtarget through an rppd divider shares the
        detector's bias, and the comparator decides between the two. A preamplifier
-       ahead of the StrongARM latch takes the detector's ripple off the latch.
-     - tracking at every corner with three mismatch samples at tt.
+       ahead of the StrongARM latch takes the detector's ripple off the latch, and a
+       low-pass at the detector input keeps the quad's ripple at twice the LO out of the
+       squarer. Not yet enough: squarer mismatch still moves the reading by more than
+       1 dB.
+     - tracking, three mismatch samples at tt (unmet, pending); selftrim at every corner
+       without mismatch.
    * - R5
      - The tester supplies no clock.
      - serious

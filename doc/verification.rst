@@ -139,7 +139,7 @@ the 8 cores, so CPU time is at most this:
      - 2 s
 
 CI does not stay under 30 minutes on 8 cores. The self-trim run is the longest job: 560 ns
-of the whole circuit at about 1.7 timepoints a picosecond and 4 to 5 ms a timepoint is
-60 to 80 CPU minutes a corner, and the three corners run side by side with about 100 more
-CPU minutes a corner of other benches. The whole CI run on a clean clone took 87 minutes on 8 cores and 268 CPU minutes, with
-the three self-trim runs as the last jobs to finish and the planted faults after them.
+of the whole circuit at about 1.7 timepoints a picosecond took 50 to 60 CPU minutes a
+corner, and the three corners run side by side with the other benches. The whole CI run
+on a clean clone took 87 minutes on 8 cores and 268 CPU minutes, with the three self-trim
+runs as the last jobs to finish and the planted faults after them.

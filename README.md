@@ -42,8 +42,9 @@ Every figure below comes from a simulation of the schematic, transistors with es
 wire loads, made by the named bench of `signoff/ferix.toml` at the corner given. Nothing
 has been drawn or extracted yet, so the rows that the specification judges on the
 extracted core are judged on the schematic for now. The worst figure over tt, ss_cold and
-ff_hot is given with its corner. The figures come from CI's whole `signoff run` of this
-landing on a clean clone, which ended SIGNOFF OPEN.
+ff_hot is given with its corner. The figures come from CI's whole `signoff run` on a clean
+clone of this landing's circuits and benches, which ended SIGNOFF OPEN; the commits after
+that run changed documents only.
 
 | Row | Figure | Limit | Worst figure | Bench, source |
 |---|---|---|---|---|
