@@ -11,7 +11,8 @@ vdac4 dac4 0 {vdd}
 
 xbias vdd vss ib_fold ib_dac ib_lo ib_cmfb vdd vss vgq vcm_ref bias
 xdac vdd vss ib_dac dac0 dac1 dac2 dac3 dac4 iref trim_dac
-xcore vdd vss rfp rfn xp xn bp bn cp cn ep en ecm ccm gp gn ifp ifn ct sinks vgq ib_fold iref ferix_core
+xlna vdd vss rfp rfn xp xn bp bn cp cn ecm ccm iref lna
+xcore vdd vss bp bn ep en cp cn gp gn vgq ib_fold ifp ifn ct sinks ferix_core
 xcoils xp xn bp bn ep en ecm cp cn ccm coils
 xcmfb vdd vss ct vcm_ref amp ib_cmfb cmfb
 xlobuf vdd vss lop lon gp gn ib_lo lobuf

@@ -1,6 +1,4 @@
 * FERIX top: every block, the LNA coils and the trim logic
-.include core.sp
-
 .subckt ferix_analog vdd vss rfp rfn lop lon ifp ifn vtarget test_en dac0 dac1 dac2 dac3 dac4
 + sel_lo sel_hi cmp clk
 
@@ -9,7 +7,8 @@ xbias vdd vss ib_fold ib_dac ib_lo ib_cmfb ib_det ib_clk vgq vcm_ref bias
 xdac vdd vss ib_dac dac0 dac1 dac2 dac3 dac4 iref trim_dac
 
 * signal path
-xcore vdd vss rfp rfn xp xn bp bn cp cn ep en ecm ccm gp gn ifp ifn ct vcmfb vgq ib_fold iref ferix_core
+xlna vdd vss rfp rfn xp xn bp bn cp cn ecm ccm iref lna
+xcore vdd vss bp bn ep en cp cn gp gn vgq ib_fold ifp ifn ct vcmfb ferix_core
 xcoils xp xn bp bn ep en ecm cp cn ccm coils
 xcmfb vdd vss ct vcm_ref vcmfb ib_cmfb cmfb
 xlobuf vdd vss lop lon gp gn ib_lo lobuf

@@ -1,5 +1,5 @@
-* FERIX LNA: neutralised npn13G2 pair with its base bias
-.subckt lna vdd vss rfp rfn xp xn bp bn cp cn ep en ecm ccm iref
+* FERIX LNA periphery: input match, collector de-Q, common-mode damping and base bias
+.subckt lna vdd vss rfp rfn xp xn bp bn cp cn ecm ccm iref
 
 * input DC blocks
 xcinp rfp xp cap_cmim w=25u l=25u    $ 0.94 pF, 7 ohm at 24 GHz, absorbed into Lb
@@ -10,20 +10,6 @@ xcinn rfn xn cap_cmim w=25u l=25u
 * transform it up to 50 ohm.
 xshp rfp vss cap_cmim w=10u l=10u    $ 0.15 pF
 xshn rfn vss cap_cmim w=10u l=10u
-
-* pair, four Nx=5 devices a side at 0.5 mA (0.1 mA per emitter stripe, f_T near 95 GHz)
-xq1 cp bp ep vss npn13G2 Nx=5
-xq2 cp bp ep vss npn13G2 Nx=5
-xq3 cp bp ep vss npn13G2 Nx=5
-xq4 cp bp ep vss npn13G2 Nx=5
-xq5 cn bn en vss npn13G2 Nx=5
-xq6 cn bn en vss npn13G2 Nx=5
-xq7 cn bn en vss npn13G2 Nx=5
-xq8 cn bn en vss npn13G2 Nx=5
-
-* neutralisation, about 0.9 of the 36 fF C_BC a side
-xcnp cp bn cap_cmim w=4.6u l=4.6u    $ 32 fF
-xcnn cn bp cap_cmim w=4.6u l=4.6u
 
 * collector de-Q, sets the tank near 200 ohm at a loaded Q near 4
 xrqp vdd cp vss rppd w=2u l=2.2u     $ 320 ohm
@@ -45,9 +31,4 @@ xrbp iref bp vss rppd w=0.5u l=5.5u    $ 2.9 kohm, 17x the 50 ohm input, little 
 xrbn iref bn vss rppd w=0.5u l=5.5u
 xcref iref vss cap_cmim w=20u l=20u    $ 0.6 pF, keeps DAC steps and noise off the bases
 
-* wire loads
-cwcp cp vss 8f
-cwcn cn vss 8f
-cwbp bp vss 5f
-cwbn bn vss 5f
 .ends lna

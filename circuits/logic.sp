@@ -9,7 +9,8 @@
 .model trim_core d_cosim(simulation="ivlng" sim_args=[{trim_vvp}] delay=100p)
 
 * bridges
-* The DAC side stays at 1.2 V, and the buffers below restore vdd at every corner.
+* The bridge side stays at 1.2 V, and the buffers below restore vdd at every corner
+* on the nets that reach analog blocks.
 .model trim_sense adc_bridge(in_low=0.6 in_high=0.6 rise_delay=20p fall_delay=20p)
 .model trim_drive dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 input_load=2f
 + t_rise=50p t_fall=50p)
@@ -24,22 +25,17 @@ acore [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cmp d_test_en d_rst_n d_clk]
 
 aout [d_sel_hi d_sel_lo d_in_range d_done d_code4 d_code3 d_code2 d_code1 d_code0
 + d_dac4 d_dac3 d_dac2 d_dac1 d_dac0]
-+ [sel_hi_raw sel_lo_raw in_range_raw done_raw code4_raw code3_raw code2_raw code1_raw code0_raw
++ [sel_hi_raw sel_lo_raw in_range done code4 code3 code2 code1 code0
 + dac4_raw dac3_raw dac2_raw dac1_raw dac0_raw] trim_drive
 
-* output buffers
+* buffers where the logic drives an analog block
+* The status pins go to the host's logic and need none, which keeps seven
+* standard cells out of every whole-circuit run.
 xbdac0 dac0 dac0_raw vdd vss sg13g2_buf_2
 xbdac1 dac1 dac1_raw vdd vss sg13g2_buf_2
 xbdac2 dac2 dac2_raw vdd vss sg13g2_buf_2
 xbdac3 dac3 dac3_raw vdd vss sg13g2_buf_2
 xbdac4 dac4 dac4_raw vdd vss sg13g2_buf_2
-xbcode0 code0 code0_raw vdd vss sg13g2_buf_2
-xbcode1 code1 code1_raw vdd vss sg13g2_buf_2
-xbcode2 code2 code2_raw vdd vss sg13g2_buf_2
-xbcode3 code3 code3_raw vdd vss sg13g2_buf_2
-xbcode4 code4 code4_raw vdd vss sg13g2_buf_2
-xbdone done done_raw vdd vss sg13g2_buf_2
-xbin_range in_range in_range_raw vdd vss sg13g2_buf_2
 xbsel_lo sel_lo sel_lo_raw vdd vss sg13g2_buf_2
 xbsel_hi sel_hi sel_hi_raw vdd vss sg13g2_buf_2
 

@@ -1,20 +1,22 @@
 """Conversion gain against trim code at one corner, from block simulations.
 
-The LNA is a Thevenin source at its collectors for every code (open voltage
-per volt available and output impedance, from AC runs of the LNA with its
-coils, bias and DAC). The mixer is its input impedance at the RF frequency
-and its transresistance from RF current to IF voltage, from a short
-transient of the switching quad with its IF load, CMFB, LO buffer and the
-detector and test clock inputs that also load the IF:
+The LNA with everything on its collectors is a Norton source at the collector
+pair for every code: the short-circuit current i_sc per volt available and the
+impedance z_c seen there with the quad at rest, from two AC runs a code of the
+analog top. The LO moves the quad from rest into switching, which adds the
+admittance dy at the collectors, and the switching quad turns the collector
+voltage into the IF with the factor k. Both come from one short transient at
+the reference code, the only place the quad switches:
 
-    i_quad(code) = v_open(code) / (z_out(code) + z_mixer)
-    CG(code) = 20 log10(|i_quad(code)| r_conv)
+    v_c(code) = i_sc(code) / (1 / z_c(code) + dy)
+    dy        = i_sc(ref) / v_c(ref) - 1 / z_c(ref)
+    CG(code)  = 20 log10(|v_c(code)| k)
 
-The gain is per volt available at the antenna port, so it is the
-specification's conversion gain.
+Every run instantiates ferix_core as signoff hands it over, so where the core
+is drawn the model sees the extracted capacitance. The gain is per volt
+available at the antenna port, so it is the specification's conversion gain.
 """
 
-import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -23,20 +25,23 @@ from ferix import decks, spice
 from ferix.measure import fourier_amplitude, read_wrdata
 
 CODES = range(32)
-QUAD_CURRENT = 20e-6       # small signal, about the -40 dBm collector current into the couplers
-QUAD_STOP = 30e-9          # 10 ns to settle, then two IF periods
+REFERENCE_CODE = 16
+SWITCHING_DBM = -40.0
+SETTLE = 10e-9             # the LO gate bias and the IF common mode settle in a few ns
+RECORD = 1 / decks.IF_HZ   # one IF period holds whole periods of the RF, the LO and the IF
 
 
 @dataclass
-class Lna:
-    v_open: np.ndarray     # differential volts at cp-cn per volt available, one a code
-    z_out: np.ndarray      # differential ohms, one a code
+class Norton:
+    i_sc: np.ndarray       # differential amperes into shorted collectors per volt available, one a code
+    z_c: np.ndarray        # differential ohms at the collectors, quad at rest, one a code
 
 
 @dataclass
-class Mixer:
-    z_in: complex          # differential ohms at the RF frequency
-    r_conv: float          # IF peak volts per RF peak ampere
+class Switching:
+    code: int              # the reference code of the transient
+    v_c: complex           # collector differential volts per volt available, quad switching
+    k: float               # IF peak volts per collector peak volt
 
 
 def phasor(time, values, frequency, start, stop, points_per_period=64):
@@ -59,36 +64,58 @@ def phasor(time, values, frequency, start, stop, points_per_period=64):
     return 2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))
 
 
-def conversion_gain_db(lna, mixer):
-    """Model gain for every code of LNA."""
-    current = np.abs(lna.v_open / (lna.z_out + mixer.z_in))
-    return 20 * np.log10(current * mixer.r_conv)
+def collector_voltage(norton, switching):
+    """Collector voltage per volt available for every code, quad switching."""
+    i_sc = np.asarray(norton.i_sc, dtype=complex)
+    z_c = np.asarray(norton.z_c, dtype=complex)
+    if i_sc.ndim != 1 or i_sc.shape != z_c.shape:
+        raise ValueError("i_sc and z_c must be one-dimensional and of equal length")
+    if not (np.isfinite(i_sc).all() and np.isfinite(z_c).all() and np.all(z_c != 0)):
+        raise ValueError("the Norton equivalent holds a value that is not finite or a zero impedance")
+    if not 0 <= switching.code < i_sc.size:
+        raise ValueError(f"reference code {switching.code} is outside the table")
+    if not (np.isfinite(switching.v_c) and switching.v_c != 0 and np.isfinite(switching.k)
+            and switching.k > 0):
+        raise ValueError("the switching run gave no usable collector voltage or conversion")
+    ref = switching.code
+    dy = i_sc[ref] / switching.v_c - 1 / z_c[ref]
+    return i_sc / (1 / z_c + dy)
 
 
-def _bias_for(blocks):
-    """Bias with the outputs that BLOCKS don't take tied to the rail they'd see."""
-    ports = {"ib_fold": "vdd", "ib_dac": "vdd", "ib_lo": "vss", "ib_cmfb": "vdd",
-             "ib_det": "vdd", "ib_clk": "vss"}
-    for port in blocks:
-        ports[port] = port
-    return ("xbias vdd vss {ib_fold} {ib_dac} {ib_lo} {ib_cmfb} {ib_det} {ib_clk} vgq vcm_ref bias"
-            .format(**ports))
+def conversion_gain_db(norton, switching):
+    """Model gain for every code of NORTON."""
+    return 20 * np.log10(np.abs(collector_voltage(norton, switching)) * switching.k)
 
 
-def simulate_lna(corner):
-    """Thevenin equivalent of the LNA at its collectors for every trim code."""
+# The blocks that load the collectors and the quad at RF: the detector, the
+# comparator and the test clock sit on the IF only, so the AC runs leave them out.
+SIGNAL_PATH = "\n".join([
+    "xbias vdd vss ib_fold ib_dac ib_lo ib_cmfb ib_det ib_clk vgq vcm_ref bias",
+    "vdet_sink vdd ib_det 0.5",
+    "vclk_source ib_clk 0 0.5",
+    "xdac vdd vss ib_dac dac0 dac1 dac2 dac3 dac4 iref trim_dac",
+    "xlna vdd vss rfp rfn xp xn bp bn cp cn ecm ccm iref lna",
+    "xcore vdd vss bp bn ep en cp cn gp gn vgq ib_fold ifp ifn ct vcmfb ferix_core",
+    "xcoils xp xn bp bn ep en ecm cp cn ccm coils",
+    "xcmfb vdd vss ct vcm_ref vcmfb ib_cmfb cmfb",
+    "xlobuf vdd vss lop lon gp gn ib_lo lobuf",
+])
+
+
+def simulate_norton(corner):
+    """Norton equivalent at the collectors for every trim code, quad at rest."""
     lines = [
         decks.supplies(),
-        _bias_for(["ib_dac"]),
-        "xdac vdd vss ib_dac dac0 dac1 dac2 dac3 dac4 iref trim_dac",
-        "xlna vdd vss rfp rfn xp xn bp bn cp cn ep en ecm ccm iref lna",
-        "xcoils xp xn bp bn ep en ecm cp cn ccm coils",
+        SIGNAL_PATH,
         decks.code_bits(0),
-        # 1 V available: 1 V of EMF a side
+        # 1 V of EMF a side is 1 V available
         "vrfp srfp 0 dc 0 ac 1",
         "vrfn srfn 0 dc 0 ac 1 180",
         f"rrfp srfp rfp {decks.SOURCE_OHM}",
         f"rrfn srfn rfn {decks.SOURCE_OHM}",
+        f"rlop lop 0 {decks.SOURCE_OHM}",
+        f"rlon lon 0 {decks.SOURCE_OHM}",
+        decks.if_load(),
         "iinp 0 cp dc 0 ac 0",
         "iinn 0 cn dc 0 ac 0 180",
         ".control",
@@ -102,64 +129,52 @@ def simulate_lna(corner):
             "alter @vrfp[acmag]=1", "alter @vrfn[acmag]=1",
             "alter @iinp[acmag]=0", "alter @iinn[acmag]=0",
             f"ac lin 1 {decks.RF_HZ} {decks.RF_HZ}",
-            f"let open_re_{code} = real(v(cp)-v(cn))",
-            f"let open_im_{code} = imag(v(cp)-v(cn))",
-            f"print open_re_{code} open_im_{code}",
+            f"let driven_re_{code} = real(v(cp)-v(cn))",
+            f"let driven_im_{code} = imag(v(cp)-v(cn))",
+            f"print driven_re_{code} driven_im_{code}",
             "alter @vrfp[acmag]=0", "alter @vrfn[acmag]=0",
             "alter @iinp[acmag]=1", "alter @iinn[acmag]=1",
             f"ac lin 1 {decks.RF_HZ} {decks.RF_HZ}",
-            f"let zout_re_{code} = real(v(cp)-v(cn))",
-            f"let zout_im_{code} = imag(v(cp)-v(cn))",
-            f"print zout_re_{code} zout_im_{code}",
+            f"let zc_re_{code} = real(v(cp)-v(cn))",
+            f"let zc_im_{code} = imag(v(cp)-v(cn))",
+            f"print zc_re_{code} zc_im_{code}",
         ]
     lines.append(".endc")
-    log = spice.run(corner, "model_lna", "\n".join(lines), top=False)
+    log = spice.run(corner, "model_norton", "\n".join(lines))
     names = [f"{kind}_{part}_{code}" for code in CODES
-             for kind in ("open", "zout") for part in ("re", "im")]
+             for kind in ("driven", "zc") for part in ("re", "im")]
     values = spice.printed(log, names)
-    v_open = np.array([values[f"open_re_{c}"] + 1j * values[f"open_im_{c}"] for c in CODES])
-    z_out = np.array([values[f"zout_re_{c}"] + 1j * values[f"zout_im_{c}"] for c in CODES])
-    return Lna(v_open=v_open, z_out=z_out)
+    driven = np.array([values[f"driven_re_{c}"] + 1j * values[f"driven_im_{c}"] for c in CODES])
+    z_c = np.array([values[f"zc_re_{c}"] + 1j * values[f"zc_im_{c}"] for c in CODES])
+    # one ampere in gives z_c volts, so the driven voltage over z_c is the shorted current
+    return Norton(i_sc=driven / z_c, z_c=z_c)
 
 
-def simulate_mixer(corner):
-    """Input impedance and transresistance of the switching quad."""
-    omega = 2 * np.pi * decks.RF_HZ
+def simulate_switching(corner, code=REFERENCE_CODE):
+    """Collector voltage and conversion to the IF with the quad switching."""
+    stop = SETTLE + RECORD
     lines = [
         decks.supplies(),
-        _bias_for(["ib_fold", "ib_lo", "ib_cmfb", "ib_det", "ib_clk"]),
-        "xmixer vdd vss cp cn gp gn ifp ifn vgq ib_fold mixer",
-        "xifload vdd vss ifp ifn ct vcmfb ifload",
-        "xcmfb vdd vss ct vcm_ref vcmfb ib_cmfb cmfb",
-        "xlobuf vdd vss lop lon gp gn ib_lo lobuf",
-        # the detector and the test clock load the IF in receive mode too
-        f"vvtarget vtarget 0 {decks.VTARGET}",
-        "xdet vdd vss ifp ifn vtarget vss vss ib_det detp detn detector",
-        "xclk vdd vss ifp ifn vss ib_clk clk testclk",
+        decks.analog_top(code),
+        decks.rf_source(SWITCHING_DBM),
         decks.lo_source(),
         decks.if_load(),
-        # the collectors' DC path is the LNA tank, far above the couplers' impedance
-        "rdcp cp vdd 100k",
-        "rdcn cn vdd 100k",
-        f"iinp 0 cp dc 0 sin(0 {QUAD_CURRENT / 2:.6g} {decks.RF_HZ})",
-        f"iinn 0 cn dc 0 sin(0 {-QUAD_CURRENT / 2:.6g} {decks.RF_HZ})",
         ".control",
         "set num_threads=1",
         # the record starts 0.1 ns ahead of the window so that rounding never cuts it
-        f"tran 1p {QUAD_STOP} {QUAD_STOP - 2 / decks.IF_HZ - 0.1e-9:.4g} 1p",
-        "wrdata model_mixer.dat v(ifp)-v(ifn) v(cp)-v(cn)",
+        f"tran 1p {stop} {SETTLE - 0.1e-9:.4g} 1p",
+        "wrdata model_switching.dat v(ifp)-v(ifn) v(xf.cp)-v(xf.cn) v(srfp)-v(srfn)",
         ".endc",
     ]
-    spice.run(corner, "model_mixer", "\n".join(lines), top=False)
-    time, (v_if, v_in) = read_wrdata(corner.folder / "model_mixer.dat", 2)
-    start, stop = time[-1] - 2 / decks.IF_HZ, time[-1]
-    # QUAD_CURRENT/2 peak flows into cp and out of cn, the same loop current as the LNA runs use
-    loop = QUAD_CURRENT / 2 * np.sin(omega * time)
-    z_in = phasor(time, v_in, decks.RF_HZ, start, stop) / phasor(time, loop, decks.RF_HZ, start, stop)
-    r_conv = fourier_amplitude(time, v_if, decks.IF_HZ, periods=2) / (QUAD_CURRENT / 2)
-    return Mixer(z_in=complex(z_in), r_conv=float(r_conv))
+    spice.run(corner, "model_switching", "\n".join(lines))
+    time, (v_if, v_c, emf) = read_wrdata(corner.folder / "model_switching.dat", 3)
+    start, stop = time[-1] - RECORD, time[-1]
+    collector = phasor(time, v_c, decks.RF_HZ, start, stop)
+    available = phasor(time, emf, decks.RF_HZ, start, stop) / 2
+    if_peak = fourier_amplitude(time, v_if, decks.IF_HZ, periods=1)
+    return Switching(code=code, v_c=complex(collector / available), k=float(if_peak / abs(collector)))
 
 
 def gain_table(corner):
     """Model conversion gain in dB for codes 0 to 31 at CORNER."""
-    return conversion_gain_db(simulate_lna(corner), simulate_mixer(corner))
+    return conversion_gain_db(simulate_norton(corner), simulate_switching(corner))

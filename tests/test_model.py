@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ferix import decks
-from ferix.model import Lna, Mixer, conversion_gain_db, phasor
+from ferix.model import Norton, Switching, collector_voltage, conversion_gain_db, phasor
 
 
 def jittered_grid(stop, count, seed):
@@ -47,21 +47,47 @@ def test_phasor_rejects_garbled_records():
         phasor(time[::-1], np.ones(101), 1e10, 0.0, 1e-9)
 
 
-def test_conversion_gain_of_a_matched_thevenin_source():
-    # 2 V open, 100 ohm out, into 100 ohm: 10 mA; 1 kohm of transresistance gives 10 V, 20 dB
-    lna = Lna(v_open=np.array([2.0 + 0j, 4.0 + 0j]), z_out=np.array([100.0 + 0j, 100.0 + 0j]))
-    mixer = Mixer(z_in=100.0 + 0j, r_conv=1000.0)
-    gain = conversion_gain_db(lna, mixer)
-    assert gain[0] == pytest.approx(20.0, abs=1e-9)
-    assert gain[1] == pytest.approx(20.0 + 20 * math.log10(2), abs=1e-9)
+def thevenin_case():
+    # an LNA of known Thevenin source at two codes, a load at rest and a switching load
+    v_open = np.array([2.0 + 0.5j, 3.0 - 1.0j])
+    z_out = np.array([200.0 + 50.0j, 120.0 - 30.0j])
+    z_rest = 150.0 - 60.0j
+    z_switching = 90.0 + 20.0j
+    norton = Norton(i_sc=v_open / z_out, z_c=z_out * z_rest / (z_out + z_rest))
+    truth = v_open * z_switching / (z_out + z_switching)
+    return norton, truth
 
 
-def test_conversion_gain_resonance_cancels_reactance():
-    lna = Lna(v_open=np.array([1.0 + 0j]), z_out=np.array([50.0 + 80.0j]))
-    tuned = conversion_gain_db(lna, Mixer(z_in=50.0 - 80.0j, r_conv=100.0))
-    detuned = conversion_gain_db(lna, Mixer(z_in=50.0 + 80.0j, r_conv=100.0))
-    assert tuned[0] == pytest.approx(0.0, abs=1e-9)
-    assert detuned[0] < tuned[0] - 3
+@pytest.mark.parametrize("ref", [0, 1])
+def test_collector_voltage_follows_the_switching_load(ref):
+    norton, truth = thevenin_case()
+    switching = Switching(code=ref, v_c=truth[ref], k=0.5)
+    assert collector_voltage(norton, switching) == pytest.approx(truth, rel=1e-12)
+
+
+def test_conversion_gain_from_collector_voltage():
+    norton, truth = thevenin_case()
+    gain = conversion_gain_db(norton, Switching(code=1, v_c=truth[1], k=10.0))
+    assert gain[1] == pytest.approx(20 * math.log10(abs(truth[1]) * 10.0), abs=1e-9)
+    assert gain[0] == pytest.approx(20 * math.log10(abs(truth[0]) * 10.0), abs=1e-9)
+    # a factor of 2 in k is 6.02 dB at every code
+    double = conversion_gain_db(norton, Switching(code=1, v_c=truth[1], k=20.0))
+    assert double - gain == pytest.approx([6.0206, 6.0206], abs=1e-4)
+
+
+def test_model_refuses_garbled_blocks():
+    norton, truth = thevenin_case()
+    with pytest.raises(ValueError):
+        collector_voltage(norton, Switching(code=2, v_c=truth[0], k=1.0))
+    with pytest.raises(ValueError):
+        collector_voltage(norton, Switching(code=0, v_c=0j, k=1.0))
+    with pytest.raises(ValueError):
+        collector_voltage(norton, Switching(code=0, v_c=truth[0], k=float("nan")))
+    broken = Norton(i_sc=norton.i_sc, z_c=np.array([norton.z_c[0], 0j]))
+    with pytest.raises(ValueError):
+        collector_voltage(broken, Switching(code=0, v_c=truth[0], k=1.0))
+    with pytest.raises(ValueError):
+        collector_voltage(Norton(i_sc=norton.i_sc, z_c=norton.z_c[:1]), Switching(code=0, v_c=1j, k=1.0))
 
 
 def test_source_levels():

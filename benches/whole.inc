@@ -1,0 +1,33 @@
+* FERIX whole circuit in its bench: supplies, pins, RF and LO sources and the next stage
+* The deck sets code (trim pins), test_en (0 or 1) and rf_dbm before including this file.
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+xferix vdd vss rfp rfn lop lon ifp ifn trim0 trim1 trim2 trim3 trim4 test_en rst_n vtarget
++ code0 code1 code2 code3 code4 done in_range ferix
+
+* pins; the host releases reset after power-up
+vtrim0 trim0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vtest_en test_en 0 {vdd*test_en}
+vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
+vvtarget vtarget 0 0.42
+
+* RF from 50 ohm a side; the EMF is twice the available voltage across 100 ohm
+.param rf_half = {sqrt(0.2*pow(10, rf_dbm/10))}
+vrfp srfp 0 dc 0 sin(0 {rf_half} 24.1g)
+vrfn srfn 0 dc 0 sin(0 {-rf_half} 24.1g)
+rrfp srfp rfp 50
+rrfn srfn rfn 50
+
+* LO, 0 dBm available
+vlop slop 0 dc 0 sin(0 0.4472 24.0g)
+vlon slon 0 dc 0 sin(0 -0.4472 24.0g)
+rlop slop lop 50
+rlon slon lon 50
+
+* next stage
+rif ifp ifn 2k
