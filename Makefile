@@ -7,10 +7,11 @@ CONFIG := signoff/ferix.toml
 
 all: receive
 
-# ngspice runs the trim logic with a short settling count so that the self-trim run stays near 600 ns
-build/rtl/trim_sar_sim.vvp: rtl/trim_sar.sv
+# In ngspice the tone is there from the first picosecond, so the trim logic waits one test
+# clock instead of 2048 and the search starts as soon as the synchroniser lets it.
+build/rtl/trim_sar_sim.vvp: rtl/trim_sar.sv Makefile
 	mkdir -p build/rtl
-	iverilog -g2012 -P trim_sar.SETTLE_CLOCKS=8 -o $@ $<
+	iverilog -g2012 -P trim_sar.SETTLE_CLOCKS=1 -o $@ $<
 
 rtl: build/rtl/trim_sar_sim.vvp
 
@@ -31,3 +32,17 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# Short benches once at each crossing of the supply, temperature and passive ranges, outside CI
+.PHONY: crossings
+crossings:
+	mkdir -p build
+	signoff sim crossings/ferix_crossings.toml startup cmfb_loop cm_stability sparam noise dac_current cg \
+		--corner ss_cold,ff_hot_low,ss_cold_rc_bcs,ff_hot_low_rc_wcs -j 2 --out build/crossings \
+		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# The drawn core from the kit's PCells
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ferix_core.py -rd out=build/layout/ferix_core.gds

@@ -2,12 +2,12 @@
 .include $ROOT/circuits/ferix.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param trim_vvp="$ROOT/build/rtl/trim_sar_sim.vvp"
-.param code=16 test_en=0 rf_dbm=-40
+.param code=16 dac_code=16 test_en=0 rf_dbm=-40
 .include $ROOT/benches/whole.inc
 
 .control
 set num_threads=1
-tran 1p 40n 19.9n 1p
+tran 1p 30n 9.9n 1p
 wrdata power.dat i(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xferix.dac0) v(xferix.dac1) v(xferix.dac2) v(xferix.dac3) v(xferix.dac4)
 .endc
 .end

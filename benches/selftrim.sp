@@ -2,12 +2,13 @@
 .include $ROOT/circuits/ferix.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param trim_vvp="$ROOT/build/rtl/trim_sar_sim.vvp"
-.param code=0 test_en=1 rf_dbm=-30
+* the search starts from code 16
+.param code=0 dac_code=16 test_en=1 rf_dbm=-30
 .include $ROOT/benches/whole.inc
 
 .control
 set num_threads=1
-tran 1p 560n 539.9n 1p
+tran 1p 490n 469.9n 1p
 wrdata selftrim.dat v(ifp)-v(ifn) v(done) v(in_range) v(code0) v(code1) v(code2) v(code3) v(code4) v(xferix.dac0) v(xferix.dac1) v(xferix.dac2) v(xferix.dac3) v(xferix.dac4)
 .endc
 .end

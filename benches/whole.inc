@@ -1,5 +1,6 @@
 * FERIX whole circuit in its bench: supplies, pins, RF and LO sources and the next stage
-* The deck sets code (trim pins), test_en (0 or 1) and rf_dbm before including this file.
+* The deck sets code (trim pins), dac_code (the DAC bits the logic drives), test_en (0 or 1)
+* and rf_dbm before including this file.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -15,6 +16,14 @@ vtrim4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vtest_en test_en 0 {vdd*test_en}
 vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
 vvtarget vtarget 0 0.42
+
+* d_cosim holds its outputs low through the operating point, so the DAC bits are given
+* dac_code there, as in a part whose pins and logic have stood long before
+.ic v(xferix.dac0)={vdd*(floor(dac_code/1)-2*floor(dac_code/2))}
++ v(xferix.dac1)={vdd*(floor(dac_code/2)-2*floor(dac_code/4))}
++ v(xferix.dac2)={vdd*(floor(dac_code/4)-2*floor(dac_code/8))}
++ v(xferix.dac3)={vdd*(floor(dac_code/8)-2*floor(dac_code/16))}
++ v(xferix.dac4)={vdd*(floor(dac_code/16)-2*floor(dac_code/32))}
 
 * RF from 50 ohm a side; the EMF is twice the available voltage across 100 ohm
 .param rf_half = {sqrt(0.2*pow(10, rf_dbm/10))}

@@ -11,9 +11,16 @@ xq6 cn bn en vss npn13G2 Nx=5
 xq7 cn bn en vss npn13G2 Nx=5
 xq8 cn bn en vss npn13G2 Nx=5
 
-* neutralisation, about 0.9 of the 36 fF C_BC a side
-xcnp cp bn cap_cmim w=4.6u l=4.6u    $ 32 fF
-xcnn cn bp cap_cmim w=4.6u l=4.6u
+* neutralisation, base-collector junctions of 18 emitter stripes against the pair's 20
+* Dummy npn13G2 with the emitter on the base, so they never conduct and their C_BC tracks
+* the pair's over the hbt corners and temperature. cap_cmim moves with its own corner,
+* which left the pair under-neutralised when slow HBTs met small capacitors.
+xdnp1 cp bn bn vss npn13G2 Nx=6
+xdnp2 cp bn bn vss npn13G2 Nx=6
+xdnp3 cp bn bn vss npn13G2 Nx=6
+xdnn1 cn bp bp vss npn13G2 Nx=6
+xdnn2 cn bp bp vss npn13G2 Nx=6
+xdnn3 cn bp bp vss npn13G2 Nx=6
 
 * couplers, collector current into the fold nodes
 xccp cp fp cap_cmim w=5u l=5u     $ 38 fF against the fold-node capacitance sets eta, 13 dB at code 16

@@ -72,6 +72,31 @@ timestep at 0.5 ps (9822 points for 5 ns), four times the plan's estimate. Fix: 
 1e-3, which keeps the 1 ps step limit and halves the time, and gain runs cut to 20 ns of
 settling and two IF periods.
 
+Whole-circuit runs with the logic twice as slow
+-----------------------------------------------
+With the trim logic in the deck, a 1 ns run of the whole circuit at tt took 1714
+timepoints with 403 rejected, against 1008 and none without it (scratch runs). A single
+adc_bridge on a static node, or even an XSPICE gain block, did the same. Cause: ngspice
+cuts the truncation tolerance trtol from 7 to 1 for the whole circuit when it holds any
+XSPICE instance ("Reducing trtol to 1 for xspice 'A' devices"). The bridges and d_cosim
+integrate nothing, so nothing needs the tighter tolerance. Fix: ``set xtrtol=7`` in the
+configuration's ngspice start-up lines, which keeps the default. The same run then took
+1011 timepoints and none rejected, and the receive figure at tt moved by 0.04 dB.
+
+Receive gain still settling after 20 ns
+---------------------------------------
+Windows of 20 ns taken later and later in one 80 ns receive run at tt rose from 12.41 dB
+(10 to 30 ns) to 12.55 dB (20 to 40 ns, the figure then) and 12.61 dB (60 to 80 ns), with
+a time constant near 16 ns (scratch run). The analog top with its DAC bits from sources
+settled to 0.002 dB within 10 ns. Cause: d_cosim holds its outputs low through the
+operating point, so the operating point had the DAC at code 0, and the code on the trim
+pins arrived 100 ps after the start. The LNA current then rose with the DAC's bias line
+and the HBTs' self-heating (about 1 K, time constants of 5 to 20 ns). Fix: the
+whole-circuit decks give the DAC bits their code as initial conditions of the operating
+point, as in a part whose pins have stood long before. The figure at tt then held within
+0.002 dB from the 10 to 30 ns window to the 40 to 60 ns window, and at ss_cold within
+0.007 dB, so the gain runs now settle for 10 ns and record the two IF periods after it.
+
 Detector reads the IF 1.3 dB high in the whole circuit
 ------------------------------------------------------
 Alone, driven by a clean sine, the detector balanced within 0.1 dB of sqrt(2) vtarget / 10

@@ -87,12 +87,9 @@ def conversion_gain_db(norton, switching):
     return 20 * np.log10(np.abs(collector_voltage(norton, switching)) * switching.k)
 
 
-# The blocks that load the collectors and the quad at RF: the detector, the
-# comparator and the test clock sit on the IF only, so the AC runs leave them out.
+# The blocks from the antenna port to the IF, and the LO buffer on the quad gates
 SIGNAL_PATH = "\n".join([
     "xbias vdd vss ib_fold ib_dac ib_lo ib_cmfb ib_det ib_clk vgq vcm_ref bias",
-    "vdet_sink vdd ib_det 0.5",
-    "vclk_source ib_clk 0 0.5",
     "xdac vdd vss ib_dac dac0 dac1 dac2 dac3 dac4 iref trim_dac",
     "xlna vdd vss rfp rfn xp xn bp bn cp cn ecm ccm iref lna",
     "xcore vdd vss bp bn ep en cp cn gp gn vgq ib_fold ifp ifn ct vcmfb ferix_core",
@@ -107,6 +104,10 @@ def simulate_norton(corner):
     lines = [
         decks.supplies(),
         SIGNAL_PATH,
+        # The detector and the test clock sit on the IF only, so the AC runs leave them
+        # out and hold their bias lines where their diodes would.
+        "vdet_bias vdd ib_det 0.5",
+        "vclk_bias ib_clk 0 0.5",
         decks.code_bits(0),
         # 1 V of EMF a side is 1 V available
         "vrfp srfp 0 dc 0 ac 1",
@@ -155,7 +156,13 @@ def simulate_switching(corner, code=REFERENCE_CODE):
     stop = SETTLE + RECORD
     lines = [
         decks.supplies(),
-        decks.analog_top(code),
+        SIGNAL_PATH,
+        decks.code_bits(code),
+        # the detector and the test clock load the IF in receive mode; the comparator
+        # only loads the detector, so it is left out
+        f"vvtarget vtarget 0 {decks.VTARGET}",
+        "xdet vdd vss ifp ifn vtarget vss vss ib_det detp detn detector",
+        "xclk vdd vss ifp ifn vss ib_clk clk testclk",
         decks.rf_source(SWITCHING_DBM),
         decks.lo_source(),
         decks.if_load(),
@@ -163,7 +170,7 @@ def simulate_switching(corner, code=REFERENCE_CODE):
         "set num_threads=1",
         # the record starts 0.1 ns ahead of the window so that rounding never cuts it
         f"tran 1p {stop} {SETTLE - 0.1e-9:.4g} 1p",
-        "wrdata model_switching.dat v(ifp)-v(ifn) v(xf.cp)-v(xf.cn) v(srfp)-v(srfn)",
+        "wrdata model_switching.dat v(ifp)-v(ifn) v(cp)-v(cn) v(srfp)-v(srfn)",
         ".endc",
     ]
     spice.run(corner, "model_switching", "\n".join(lines))

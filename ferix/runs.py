@@ -5,7 +5,7 @@ import numpy as np
 from ferix import decks, model, spice, trim
 from ferix.measure import fourier_amplitude, gain_db, read_wrdata
 
-STOP = 40e-9
+STOP = 30e-9
 WINDOW = 2 / decks.IF_HZ
 
 
