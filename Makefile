@@ -25,7 +25,8 @@ logic:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/ferix_core.toml
 	signoff run $(CONFIG)
 
 test: pytest signoff
@@ -42,7 +43,13 @@ crossings:
 		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # The drawn core from the kit's PCells
-.PHONY: layout
-layout:
+.PHONY: gds layout
+gds:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ferix_core.py -rd out=build/layout/ferix_core.gds
+
+# and its extraction with the fingers of each transistor joined back into one device,
+# the netlist that the benches of signoff/ferix.toml simulate
+layout: gds
+	signoff extract signoff/ferix_core.toml ferix_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/ferix_core.spice build/layout/ferix_core.spice

@@ -78,6 +78,8 @@ def stability_deck(code):
         ".control",
         "set num_threads=1",
         *sweep(1),
+        # the second run starts from a reset circuit, not from the first one's AC solution
+        "reset",
         "alter @vrfp[acmag]=0",
         "alter @vrfn[acmag]=0",
         "alter @vport2[acmag]=1",

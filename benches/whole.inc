@@ -25,6 +25,10 @@ vvtarget vtarget 0 0.42
 + v(xferix.dac3)={vdd*(floor(dac_code/8)-2*floor(dac_code/16))}
 + v(xferix.dac4)={vdd*(floor(dac_code/16)-2*floor(dac_code/32))}
 
+* starting guesses for the operating point of the bias core and the LNA bases
+.nodeset v(xferix.xanalog.xbias.vp)=0.51 v(xferix.xanalog.xbias.vn)=0.24 v(xferix.xanalog.iref)=0.87
++ v(xferix.xanalog.bp)=0.86 v(xferix.xanalog.bn)=0.86 v(xferix.xanalog.xlna.bref)=0.86
+
 * RF from 50 ohm a side; the EMF is twice the available voltage across 100 ohm
 .param rf_half = {sqrt(0.2*pow(10, rf_dbm/10))}
 vrfp srfp 0 dc 0 sin(0 {rf_half} 24.1g)

@@ -12,10 +12,10 @@ rep lep_r ecm 1.01
 len en len_r 80p
 ren len_r ecm 1.01
 
-* collector coils, tank peak at 24.1 GHz with Cc and the fold nodes
+* collector coils, tuned with Cc for the extracted collector and fold-node capacitance
 * Their centre tap returns to vdd through the LNA's common-mode damping resistor.
-lcp ccm lcp_r 330p
-rcp lcp_r cp 4.16
-lcn ccm lcn_r 330p
-rcn lcn_r cn 4.16
+lcp ccm lcp_r 290p
+rcp lcp_r cp 3.66
+lcn ccm lcn_r 290p
+rcn lcn_r cn 3.66
 .ends coils

@@ -11,20 +11,21 @@ xq6 cn bn en vss npn13G2 Nx=5
 xq7 cn bn en vss npn13G2 Nx=5
 xq8 cn bn en vss npn13G2 Nx=5
 
-* neutralisation, base-collector junctions of 18 emitter stripes against the pair's 20
+* neutralisation, base-collector junctions of 15 emitter stripes against the pair's 20, which
+* with the 4.6 fF that the drawn wiring adds from each collector to the far base hold 0.88 of C_BC
 * Dummy npn13G2 with the emitter on the base, so they never conduct and their C_BC tracks
 * the pair's over the hbt corners and temperature. cap_cmim moves with its own corner,
 * which left the pair under-neutralised when slow HBTs met small capacitors.
-xdnp1 cp bn bn vss npn13G2 Nx=6
-xdnp2 cp bn bn vss npn13G2 Nx=6
-xdnp3 cp bn bn vss npn13G2 Nx=6
-xdnn1 cn bp bp vss npn13G2 Nx=6
-xdnn2 cn bp bp vss npn13G2 Nx=6
-xdnn3 cn bp bp vss npn13G2 Nx=6
+xdnp1 cp bn bn vss npn13G2 Nx=5
+xdnp2 cp bn bn vss npn13G2 Nx=5
+xdnp3 cp bn bn vss npn13G2 Nx=5
+xdnn1 cn bp bp vss npn13G2 Nx=5
+xdnn2 cn bp bp vss npn13G2 Nx=5
+xdnn3 cn bp bp vss npn13G2 Nx=5
 
 * couplers, collector current into the fold nodes
-xccp cp fp cap_cmim w=5u l=5u     $ 38 fF against the fold-node capacitance sets eta, 13 dB at code 16
-xccn cn fn cap_cmim w=5u l=5u
+xccp cp fp cap_cmim w=6.5u l=6.5u   $ 64 fF against the extracted fold node sets eta, 13.5 dB at code 16
+xccn cn fn cap_cmim w=6.5u l=6.5u
 
 * folding sources, 10 times the 25 uA bias sink
 * Same finger as the diode, and L = 0.3 um for output resistance at 0.25 V of headroom.

@@ -118,6 +118,129 @@ while designing and are not part of CI.
        tone that is still rising, picks code 31 and rejects a good part.
      - serious
      - The search starts only after SETTLE_CLOCKS test clocks (2048 in the product, 20 us
-       at 100 MHz; ngspice runs set 8).
+       at 100 MHz). ngspice runs set 1, because their tone is there from the start.
      - logic bench: a tone that rises over 10 us, searched with 2048 and with 8 clocks of
        settling.
+
+Review of the first landing
+---------------------------
+
+The landed design was read block by block and run at the corners and the crossings of
+the specification's ranges. Cases D1 to D7 come from the landed circuits and benches,
+E1 to E6 from the plan's sections on the drawn core and run time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Without the compiled logic, d_cosim runs with every output low, and the receive
+       bench printed 6.87 dB (code 0) for code 16 with no error.
+     - serious
+     - The receive, power and self-trim posts read the trim pins and the DAC bits over the
+       measured window and refuse a figure when the bits don't carry the code applied, or
+       sit between the logic levels.
+     - receive, power and selftrim at every corner they run; tests/test_levels.py refuses
+       a DAC that reads 0 where 16 was applied.
+   * - D2
+     - Gain figures moved by up to 0.24 dB between windows, so 20 ns of settling was not
+       shown to be enough.
+     - serious
+     - The slow pole was the operating point, not the circuit: d_cosim holds its outputs
+       low there, so the DAC started at code 0 and the LNA current and the HBTs'
+       temperature settled with time constants of 5 to 20 ns after the code arrived. The
+       whole-circuit decks now give the DAC bits their code as initial conditions of the
+       operating point. The receive gain then held within 0.002 dB at tt and 0.007 dB at
+       ss_cold between the 10 to 30 ns window and one 40 ns later, so the gain runs settle
+       for 10 ns.
+     - Scratch runs at tt and ss_cold with 40 ns more settling, recorded in Design
+       failures; receive at every corner.
+   * - D3
+     - The tracking figure balanced the detector outputs, so the comparator's offset was
+       not in it.
+     - serious
+     - See the detector_tracking entries of Design failures.
+     - tracking with its three samples.
+   * - D4
+     - The DAC's headroom at the top codes was not shown.
+     - serious
+     - Shown, no change. dac_current runs the bias and the DAC into the LNA's reference
+       at codes 0, 16, 24 and 31. At ss_cold code 31 is 6.6 % under its unit weights with
+       0.167 V across the output cells, and 7.4 % with 0.156 V at ss with the passives at
+       bcs, because the copies run at a lower source-drain voltage than their diode. The
+       codes stay monotonic (least step 3.1 %) and code 31 stays 1.95 times code 16, so
+       the trim keeps its reach.
+     - dac_current at every corner and crossing (make crossings).
+   * - D5
+     - The LNA's stability factor was not printed.
+     - minor
+     - sparam prints the Edwards-Sinsky factor mu of the LNA as a differential two-port
+       from 0.1 to 100 GHz, port 2 at the collectors with every load in place.
+     - lna_stability at every corner (at least 1).
+   * - D6
+     - The power deck repeated the receive deck line for line.
+     - minor
+     - benches/whole.inc holds the pins, sources, initial conditions and next stage that
+       the receive, power and self-trim decks share.
+     - receive, power, selftrim.
+   * - D7
+     - Start-up was shown for one 10 us supply ramp only.
+     - serious
+     - The start-up deck also steps a second bias block's supply in 100 ns. Both start
+       at every corner and crossing; scratch runs with 1 ns and 10 ns steps and a 1 ms
+       ramp also started.
+     - bias_startup and bias_startup_step at every corner.
+   * - E1
+     - The run-time budget could not close as planned.
+     - fatal
+     - ngspice's cut of trtol to 1 in the presence of XSPICE instances undone (70 % more
+       timepoints); standard cells only on the DAC bits and taps; one test clock of
+       settling in ngspice and a 490 ns self-trim run; gain runs of 30 ns instead of 40;
+       the model's switching run one IF period after 10 ns; the extracted core simulated
+       with each transistor's fingers joined, as the kit's own extraction writes it.
+     - CI's own run, each bench's CPU time in Verification.
+   * - E2
+     - The plan's gain numbers did not add up.
+     - minor
+     - No change to the design; the plan gives the built share eta.
+     - The model is built from block runs, model_agreement.
+   * - E3
+     - The model's block runs could not see the extraction.
+     - serious
+     - The model is a Norton equivalent at the collectors from AC runs of the signal path
+       with ferix_core as signoff hands it over, and the switching admittance and the IF
+       conversion from one short transient of the same path.
+     - model_agreement at every corner on the extracted core.
+   * - E4
+     - Raising the code-16 current to recover the extraction's loss eats the trim reach.
+     - serious
+     - On the extracted core, with the junction neutralisation of X1, the model put the
+       code-16 gain at tt at 10.9 dB, against 12.6 dB on the earlier schematic. Retuning
+       the collector coils from 330 to 290 pH and the couplers from 38 to 64 fF brought it
+       to 13.5 dB, with the code-16 current unchanged.
+     - cg, sparam and selftrim at every corner on the extracted core.
+   * - E5
+     - The plan's isolation deck could not bias the core.
+     - minor
+     - None needed; the isolation bench runs the whole analog top cell.
+     - isolation with its three samples.
+   * - E6
+     - The layout's planted fault must be a slip of this cell.
+     - minor
+     - The layout fault draws one coupler cap_cmim with its plates reversed, top plate on
+       the fold node. The neutralising capacitors it was first aimed at are now dummy
+       HBT junctions.
+     - The fault of signoff/ferix_core.toml, caught by lvs:ferix_core.
+   * - X1
+     - At ss, 1.14 V and -40 C with rppd and cap_cmim at bcs, the trimmed gain was
+       9.95 dB at code 31: cap_cmim neutralising capacitors at their small corner against
+       slow HBTs left the pair under-neutralised.
+     - serious
+     - The neutralising capacitors are base-collector junctions of dummy npn13G2 with the
+       emitter on the base, which track the pair's C_BC over the HBT corners.
+     - cg at that crossing (make crossings); cg, sparam and lna_stability at every corner.

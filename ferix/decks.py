@@ -61,6 +61,17 @@ def code_bits(code, prefix="dac"):
         for bit in range(5))
 
 
+def bias_guess(prefix=""):
+    """Starting guesses for the operating point of the bias core and the LNA bases.
+
+    From zero, Newton at the top trim codes could run the HBTs' self-heating into NaN
+    and lose the operating point; these levels are near every corner's answer.
+    """
+    nodes = {"xbias.vp": 0.51, "xbias.vn": 0.24, "iref": 0.87, "bp": 0.86, "bn": 0.86,
+             "xlna.bref": 0.86}
+    return ".nodeset " + " ".join(f"v({prefix}{node})={level}" for node, level in nodes.items())
+
+
 def analog_top(code, vtarget=VTARGET):
     """ferix_analog in receive mode, its DAC bits held at CODE as the logic holds them."""
     return "\n".join([
@@ -71,4 +82,5 @@ def analog_top(code, vtarget=VTARGET):
         "vsel_hi sel_hi 0 0",
         "xf vdd vss rfp rfn lop lon ifp ifn vtarget test_en dac0 dac1 dac2 dac3 dac4"
         " sel_lo sel_hi cmp clk ferix_analog",
+        bias_guess("xf."),
     ])

@@ -96,6 +96,7 @@ SIGNAL_PATH = "\n".join([
     "xcoils xp xn bp bn ep en ecm cp cn ccm coils",
     "xcmfb vdd vss ct vcm_ref vcmfb ib_cmfb cmfb",
     "xlobuf vdd vss lop lon gp gn ib_lo lobuf",
+    decks.bias_guess(),
 ])
 
 
@@ -122,17 +123,19 @@ def simulate_norton(corner):
         ".control",
         "set num_threads=1",
     ]
+    # Every AC run starts from a reset circuit. Started from the last AC solution, the
+    # operating point at the top codes ran into NaN in the HBTs' self-heating and failed.
     for code in CODES:
-        for bit in range(5):
-            level = corner.vdd if code >> bit & 1 else 0
-            lines.append(f"alter vdac{bit} dc={level}")
+        levels = [f"alter vdac{bit} dc={corner.vdd if code >> bit & 1 else 0}" for bit in range(5)]
         lines += [
+            "reset", *levels,
             "alter @vrfp[acmag]=1", "alter @vrfn[acmag]=1",
             "alter @iinp[acmag]=0", "alter @iinn[acmag]=0",
             f"ac lin 1 {decks.RF_HZ} {decks.RF_HZ}",
             f"let driven_re_{code} = real(v(cp)-v(cn))",
             f"let driven_im_{code} = imag(v(cp)-v(cn))",
             f"print driven_re_{code} driven_im_{code}",
+            "reset", *levels,
             "alter @vrfp[acmag]=0", "alter @vrfn[acmag]=0",
             "alter @iinp[acmag]=1", "alter @iinn[acmag]=1",
             f"ac lin 1 {decks.RF_HZ} {decks.RF_HZ}",
