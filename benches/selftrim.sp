@@ -8,7 +8,7 @@
 
 .control
 set num_threads=1
-tran 1p 490n 469.9n 1p
+tran 1p 480n 459.9n 1p
 wrdata selftrim.dat v(ifp)-v(ifn) v(done) v(in_range) v(code0) v(code1) v(code2) v(code3) v(code4) v(xferix.dac0) v(xferix.dac1) v(xferix.dac2) v(xferix.dac3) v(xferix.dac4)
 .endc
 .end

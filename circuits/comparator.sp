@@ -6,21 +6,30 @@ xmckp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * preamp, keeps the latch kickback off the detector outputs
-* The detector drives the inputs through about 200 kohm, where the latch alone kicked the inputs by about 0.5 V peak to peak and left a 5 mV residue of the last decision.
-* Self-biased from an rppd, so the load and the bias resistor track and the outputs sit near 0.2 V.
+* Self-biased from an rppd, so the load and the bias resistor track and the outputs sit near 0.3 V.
 xmbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xrbias pbias vss vss rppd w=0.5u l=135u b=0    $ 70 kohm, 10 uA
 xmptail ptail pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 * Input pair 2 x 8 um2 for about 1.1 mV sigma of offset.
-xmpinp preinn inp ptail vdd sg13_lv_pmos w=8u l=1u ng=4
-xmpinn preinp inn ptail vdd sg13_lv_pmos w=8u l=1u ng=4
+xmpinp preinn inp ptail vdd sg13_lv_pmos w=16u l=0.5u ng=8
+xmpinn preinp inn ptail vdd sg13_lv_pmos w=16u l=0.5u ng=8
 xrlp preinp vss vss rppd w=0.5u l=58u b=0    $ 30 kohm
 xrln preinn vss vss rppd w=0.5u l=58u b=0
 
+* second pole of the detector filter, near 25 MHz with the preamp load
+* It sits behind the preamp so that the latch kickback lands on 0.1 pF at the preamp's
+* gain rather than on the detector outputs.
+xrfp preinp latp vss rppd w=0.5u l=13.6u b=0    $ 7 kohm
+xrfn preinn latn vss rppd w=0.5u l=13.6u b=0
+xcfp latp vss cap_cmim w=8.2u l=8.2u
+xcfn latn vss cap_cmim w=8.2u l=8.2u
+
 * StrongARM core, evaluates while clk is high
+* Latch pair 8 um2 a device. Its own offset still reaches about 3 mV at the comparator's
+* inputs through the preamp gain of 4 (comparator alone, eight seeds at tt).
 xmtail tail clkb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xminp nodep preinp tail vdd sg13_lv_pmos w=4u l=0.5u ng=2
-xminn noden preinn tail vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xminp nodep latp tail vdd sg13_lv_pmos w=16u l=0.5u ng=8
+xminn noden latn tail vdd sg13_lv_pmos w=16u l=0.5u ng=8
 xmlatp outp outn nodep vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmlatn outn outp noden vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmregp outp outn vss vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -6,12 +6,15 @@
 * .param trim_vvp="/path/to/build/rtl/trim_sar_sim.vvp". ngspice expands no
 * environment variable in sim_args, takes a relative path from its working
 * folder, and on a file it cannot open either hangs or runs with every output low.
-.model trim_core d_cosim(simulation="ivlng" sim_args=[{trim_vvp}] delay=100p)
+* The delays sit half a picosecond off the 1 ps step limit of the long runs: on that grid an
+* event due at a whole picosecond can land within round-off of a timepoint already taken,
+* and ngspice then stops with "timestep too small".
+.model trim_core d_cosim(simulation="ivlng" sim_args=[{trim_vvp}] delay=100.5p)
 
 * bridges
 * The bridge side stays at 1.2 V, and the buffers below restore vdd at every corner
 * on the nets that reach analog blocks.
-.model trim_sense adc_bridge(in_low=0.6 in_high=0.6 rise_delay=20p fall_delay=20p)
+.model trim_sense adc_bridge(in_low=0.6 in_high=0.6 rise_delay=20.5p fall_delay=20.5p)
 .model trim_drive dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 input_load=2f
 + t_rise=50p t_fall=50p)
 

@@ -24,8 +24,8 @@ while designing and are not part of CI.
      - Cross-coupled cap_cmim of 32 fF, about 0.9 of C_BC, from each collector to the
        opposite base. Neutralised, the pair still shows only about 30 ohm a side, so a
        0.15 pF shunt at each pin and a 500 pH Lb form an L-match.
-     - sparam at every corner (S11 over 24.0 to 24.25 GHz at the trimmed code).
-       The differential stability factor is not printed yet.
+     - sparam at every corner (S11 over 24.0 to 24.25 GHz at the trimmed code), and
+       lna_stability (D5).
    * - R2
      - A 0.5 to 1.5 times LNA current trim reaches only about -3 and +1.3 dB.
      - serious
@@ -38,7 +38,8 @@ while designing and are not part of CI.
      - fatal
      - Lc of 330 pH with 320 ohm of rppd across it, so the tank's loaded Q is near 4.
        The tank peaks at 24.1 GHz with the 38 fF couplers, and the gain moves by 0.3 dB
-       for Lc from 280 to 340 pH (scratch run).
+       for Lc from 280 to 340 pH (scratch run). The drawn core needed 290 pH and 64 fF
+       (E4).
      - receive at every corner (untrimmed_spread, stretch).
    * - R4
      - A junction or weak-inversion detector read through one law is 1 to 2.5 dB off at
@@ -48,10 +49,10 @@ while designing and are not part of CI.
        detector's bias, and the comparator decides between the two. A preamplifier
        ahead of the StrongARM latch takes the detector's ripple off the latch, and a
        low-pass at the detector input keeps the quad's ripple at twice the LO out of the
-       squarer. Not yet enough: squarer mismatch still moves the reading by more than
-       1 dB.
-     - tracking, three mismatch samples at tt (unmet, pending); selftrim at every corner
-       without mismatch.
+       squarer. Not yet enough: squarer mismatch and the comparator's offset still move
+       the reading by more than 1 dB (three attempts in Design failures).
+     - tracking, three mismatch samples at every corner (unmet, pending); selftrim at
+       every corner without mismatch.
    * - R5
      - The tester supplies no clock.
      - serious
@@ -69,7 +70,7 @@ while designing and are not part of CI.
      - The self-trim run was shorter than its search, and detector ripple could hide
        0.4 dB.
      - serious
-     - Three state clocks a bit; selftrim runs 560 ns and measures only after done.
+     - Three state clocks a bit; selftrim runs 480 ns and measures only after done.
        The detector's filter has poles near 18 and 44 MHz; its ripple at balance is
        about 0.08 dB (scratch run), and it settles to 1% in 56 ns at tt, so 1.5 state
        clocks. What is left after the 40 ns decision delay is under 0.07 dB.
@@ -85,7 +86,8 @@ while designing and are not part of CI.
      - serious
      - The beta-multiplier runs in weak inversion with 4 um long devices, so its current
        goes as n U_T ln K / R and the quad's g_m follows 1/R like the IF load.
-     - receive at every corner (untrimmed_spread). The crossed rppd run is not built yet.
+     - receive at every corner (untrimmed_spread); the crossed passives in make
+       crossings (see Verification).
    * - R10
      - The CI time did not close.
      - serious
@@ -164,8 +166,14 @@ E1 to E6 from the plan's sections on the drawn core and run time.
      - The tracking figure balanced the detector outputs, so the comparator's offset was
        not in it.
      - serious
-     - See the detector_tracking entries of Design failures.
-     - tracking with its three samples.
+     - The balance is now taken at the comparator's decision. The latch's own offset is
+       not negligible: eight samples of the comparator alone at tt put it at -2.95 to
+       +0.56 mV referred to the input (scratch runs). So the bench finds each sample's
+       threshold by ramping the comparator alone, with that sample's device values read
+       from the whole-circuit run, and balances the detector's square law against it.
+       The detector's own changes are in the detector_tracking entries of Design
+       failures.
+     - tracking with its three samples at every corner.
    * - D4
      - The DAC's headroom at the top codes was not shown.
      - serious
@@ -200,9 +208,11 @@ E1 to E6 from the plan's sections on the drawn core and run time.
      - fatal
      - ngspice's cut of trtol to 1 in the presence of XSPICE instances undone (70 % more
        timepoints); standard cells only on the DAC bits and taps; one test clock of
-       settling in ngspice and a 490 ns self-trim run; gain runs of 30 ns instead of 40;
+       settling in ngspice and a 480 ns self-trim run; gain runs of 30 ns instead of 40;
        the model's switching run one IF period after 10 ns; the extracted core simulated
-       with each transistor's fingers joined, as the kit's own extraction writes it.
+       with each transistor's fingers joined, as the kit's own extraction writes it. The
+       trim logic's event delays sit half a picosecond off the 1 ps step grid, because an
+       event due on a timepoint already taken stopped the self-trim run at ff_hot.
      - CI's own run, each bench's CPU time in Verification.
    * - E2
      - The plan's gain numbers did not add up.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while designing, with its cause and the fix. Scratch runs are single
-runs made while designing, outside CI. Figures are from the schematic.
+runs made while designing, outside CI. Figures are from the schematic unless an entry says
+that they are from the extracted core.
 
 LNA input match too low
 -----------------------
@@ -117,5 +118,89 @@ for a small gate load against the 1 pF couplers. A millivolt of threshold mismat
 between the detector and replica pairs moves the cells' current as much as a 1 dB change
 of IF power near the 60 mV test level. The bench now steps 4 dB either side. At tt it
 then read 1.13 and 1.19 dB high on two samples, and the third still did not bracket the
-balance. The next attempt enlarges the squarers to about 40 um2
-and recalibrates the taps for the larger gate load.
+balance. The bench now takes the balance at the comparator's decision (see the design
+review, D3), and on the extracted core it reads this detector 0.83 to 3.77 dB high over
+the three corners, worst at ff_hot (tracking, all nine samples).
+
+Detector tracking with larger squarers (attempt 2, unmet)
+---------------------------------------------------------
+Squarers of 160 um by 0.5 um (80 um2) with their bodies on vdd, cascodes on their drains,
+4 pF couplers and a 25 uA tail. The first build read 0.18 to 0.52 dB at tt, and its
+files were lost with a scratch folder before it ran at the other corners. Rebuilt, it read
+0.17 and 0.38 dB on two samples at tt, the third sample's model run failed at the
+operating point, and its squarers kept only 0.08 V across them at ff_hot. Built again with the squarers in four units and 100 kohm gate resistors
+(the 15 kohm ones had taken 0.24 dB of receive gain), it read 0.16 to 0.54 dB at tt and
+0.07 to 0.27 dB at ss_cold, but 1.19 to 2.43 dB at ff_hot (tracking, scratch runs). Cause:
+at ff_hot the detector's bias is 1.5 times larger, the outputs sat at 0.56 V and the
+squarers and cascodes left saturation. With loads set for outputs near 0.3 V ff_hot still
+read 0.56 to 1.16 dB. Larger squarers again (320 um, 8 pF couplers) cost 0.55 dB of
+receive gain and were not carried further.
+
+Detector tracking read before the gates settle (attempt 3, not adopted)
+-----------------------------------------------------------------------
+The last build of attempt 2 with a cascode bias from its own tap, the divider's centre
+raised for headroom and the target tap at 0.863 of vtarget/10 read 0.02 to 0.25 dB at tt,
+0.03 to 0.37 dB at ss_cold and 0.42 to 0.97 dB at ff_hot, inside the 1 dB limit, for
+0.07 dB of receive gain at tt (tracking and receive, scratch runs). It is not adopted.
+The IF common mode moves by 0.2 to 0.5 mV between the operating point and the running
+receiver, the couplers carry that step onto the squarer gates, and it decays with
+Rg (Cc + Cg), about 0.4 us, so the 50 ns reading still holds it. Without mismatch that
+put the reading 0.30 dB low at ss_cold and 0.21 dB high at ff_hot, and the target tap was
+set between them. Settled, as after the 20 us that the product waits, the figures would
+move by about as much, and ff_hot was 0.03 dB from the limit. This is the slow tail that
+the detector's first couplers had. Smaller couplers or gate resistors settle it but cost
+0.11 to 0.33 dB of receive gain. The row stays unmet with the landed detector. A detector
+that meets it needs the replica's gates to see the same common-mode step as the squarer's,
+or the gates' common mode held actively, and the bench must read it settled.
+
+Under-neutralised where slow HBTs met small capacitors
+------------------------------------------------------
+With cap_cmim neutralising capacitors, the trimmed gain at ss, 1.14 V and -40 C with rppd
+and cap_cmim at their best-case corner was 9.95 dB at code 31, under the 11 dB limit (cg,
+make crossings, schematic). Cause: the capacitors fell with their corner while C_BC of the
+slow HBTs did not, so the pair was left under-neutralised and its reverse feedback took
+the gain. Fix: the neutralising capacitors are base-collector junctions of dummy npn13G2
+with the emitter on the base, which follow C_BC over the HBT corners. The same crossing
+then trimmed to 12.16 dB (scratch run of cg, schematic).
+
+Operating point lost at the top codes
+-------------------------------------
+The model's AC runs at the top trim codes stopped at the operating point with NaN from the
+HBTs' self-heating, and one failed operating point left the next code's run starting from
+its wreck. Fix: each AC run of the model starts from a reset circuit, and every deck gives
+Newton starting levels (.nodeset) for the bias core, the DAC output and the LNA bases.
+
+Extracted core short of its gain
+--------------------------------
+The first drawn core ran the LNA's emitter and base buses 0.5 um from the collector buses,
+which put 40.6 fF of wiring on each collector; spaced 2 um apart they put 17.4 fF. Even so
+the model put the code-16 gain at tt at 10.9 dB on the extracted core, against 12.6 dB on
+the schematic, because the wiring and the junction neutralisation detuned the collector
+tank and took a larger share of the current from the couplers. Raising the code-16 current
+would have cost S11 and the trim's reach. Fix: the collector coils go from 330 to 290 pH
+and the couplers from 38 to 64 fF (6.5 um square), with the code-16 current unchanged,
+which put the code-16 gain at 13.5 dB at tt (model, extracted core).
+
+Self-trim run lost at an event on the step grid
+-----------------------------------------------
+At ff_hot the self-trim run stopped at 275.17 ns with "timestep too small" at an HBT of the
+LO buffer (CI's run on the extracted core). The same run with that buffer's self-heating
+off, with a tighter gmin, with more iterations allowed, with trtol 3 or with slower bridge
+edges stopped at the same instant (scratch runs). Cause: that instant lies 120 ps after a
+test-clock edge, the adc_bridge's 20 ps and d_cosim's 100 ps. With the truncation
+tolerance at 7 the run steps on a 1 ps grid, so an event due at a whole picosecond can
+fall within round-off of a timepoint that is already accepted, and ngspice cannot step
+back to it. Fix: the bridge delay is 20.5 ps and d_cosim's 100.5 ps, half a step off the
+grid. The run then finished at every corner with done and in_range high: code 7
+and 12.02 dB at tt, 28 and 12.24 dB at ss_cold, 2 and 11.92 dB at ff_hot (selftrim,
+extracted core, 79 CPU minutes for the three corners).
+
+Comparator ramp stopped at a decision
+-------------------------------------
+The tracking bench's ramp of the comparator alone stopped with "timestep too small" 0.25 to
+0.36 ns after a clock edge, where the latch regenerates, in one sample of a tracking run
+and in 2 of 40 scratch runs at tt with random threshold offsets. A 200 ps step limit
+instead of 500 ps (4 of 40 stopped), a larger clock-wire capacitance (4 of 40) and
+trapezoidal integration (3 of the 6 that had stopped) did not cure it. Fix: the ramp runs
+at reltol 1e-4. None of 46 runs stopped then, the 6 that had stopped among them, at about
+20 s of CPU a ramp.

@@ -1,6 +1,7 @@
 """Waveform figures for the FERIX benches."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -106,50 +107,6 @@ def read_wrdata(path, count):
     return time, table[:, 1::2].T.copy()
 
 
-def square_law_crossing(levels, differences, name="levels"):
-    """Level at which a square-law difference crosses zero.
-
-    The difference is interpolated linearly against the level squared,
-    because both detector cells are square law.
-    """
-    levels = _vector(levels, name)
-    differences = _vector(differences, "differences")
-    if levels.size != differences.size:
-        raise ValueError(
-            f"{name} has {levels.size} points but differences has {differences.size}"
-        )
-    if levels.size < 2:
-        raise ValueError("the sweep needs at least two points")
-    if (levels < 0).any():
-        raise ValueError(f"{name} must not be negative")
-
-    order = np.argsort(levels, kind="stable")
-    levels = levels[order]
-    differences = differences[order]
-    if (np.diff(levels) == 0).any():
-        raise ValueError(f"{name} must not repeat")
-
-    squares = levels**2
-    crossings = set(levels[differences == 0])
-    for index in np.flatnonzero(differences[:-1] * differences[1:] < 0):
-        low, high = differences[index], differences[index + 1]
-        square = squares[index] - low * (squares[index + 1] - squares[index]) / (high - low)
-        crossings.add(math.sqrt(square))
-
-    if not crossings:
-        raise ValueError("the difference does not change sign over the sweep")
-    if len(crossings) > 1:
-        values = ", ".join(f"{value:.6g}" for value in sorted(crossings))
-        raise ValueError(f"the difference crosses zero more than once ({name} {values})")
-    return crossings.pop()
-
-
-def balance_amplitude(vtargets, differences, ratio=10.0):
-    """IF peak amplitude at which the detector balances its replica, from a vtarget sweep."""
-    ratio = _positive(ratio, "ratio")
-    return math.sqrt(2.0) * square_law_crossing(vtargets, differences, "vtargets") / ratio
-
-
 def gain_db(if_amplitude, available_amplitude):
     """20 log10 of the IF amplitude over the available amplitude."""
     output = _positive(if_amplitude, "if_amplitude")
@@ -171,3 +128,130 @@ def window_mean(time, values, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     sampled = np.interp(grid, time, values)
     return float(np.sum(0.5 * (sampled[1:] + sampled[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def initial_solution(log, names):
+    """Node voltages from the Initial Transient Solution table of an ngspice log.
+
+    The table holds the operating point from which the transient starts. Every
+    name must be there exactly once, and the log must hold exactly one table.
+    """
+    lines = log.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if line.strip() == "Initial Transient Solution"]
+    if len(starts) != 1:
+        raise ValueError(f"the log holds {len(starts)} initial transient solutions, expected 1")
+
+    # The values follow the rule under the Node and Voltage headings.
+    rows = iter(lines[starts[0] + 1:])
+    for line in rows:
+        fields = line.split()
+        if len(fields) == 2 and all(set(field) == {"-"} for field in fields):
+            break
+    else:
+        raise ValueError("the initial transient solution has no table")
+    table = {}
+    for line in rows:
+        fields = line.split()
+        if not fields:
+            break
+        if len(fields) != 2:
+            raise ValueError(f"garbled line in the initial transient solution: {line.strip()!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise ValueError(f"not a number in the initial transient solution: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"non-finite value in the initial transient solution: {line.strip()!r}")
+        key = fields[0].lower()
+        if key in table:
+            raise ValueError(f"{fields[0]} appears twice in the initial transient solution")
+        table[key] = value
+
+    missing = [name for name in names if name.lower() not in table]
+    if missing:
+        raise ValueError("the initial transient solution holds no " + ", ".join(missing))
+    return {name: table[name.lower()] for name in names}
+
+
+PARAMETER = re.compile(r"^(@\S+\[\w+\])\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def printed_parameters(log, names):
+    """Device parameters that an ngspice log printed as '@device[parameter] = value'.
+
+    Every name must be printed exactly once, as a finite number.
+    """
+    found = {}
+    for key, text in PARAMETER.findall(log):
+        key = key.lower()
+        if key in found:
+            raise ValueError(f"{key} is printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"not a number for {key}: {text!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"non-finite value for {key}: {text!r}")
+        found[key] = value
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        shown = ", ".join(missing[:3]) + (f" and {len(missing) - 3} more" if len(missing) > 3 else "")
+        raise ValueError("the log prints no " + shown)
+    return {name: found[name.lower()] for name in names}
+
+
+def ramp_threshold(inputs, decisions):
+    """Input at which a comparator's decisions change over a monotonic ramp.
+
+    Sorted by input, a clean comparator decides low and then high. Near the
+    threshold its decisions may chatter, so the threshold is taken where the
+    count of low decisions puts it: between the n-th and (n+1)-th input, n
+    being the number of low decisions. Both ends of the ramp must be decided.
+    """
+    inputs = _vector(inputs, "inputs")
+    decisions = np.asarray(decisions)
+    if decisions.dtype != bool or decisions.shape != inputs.shape:
+        raise ValueError("decisions must be booleans, one for each input")
+    if inputs.size < 4:
+        raise ValueError("the ramp needs at least four decisions")
+    steps = np.diff(inputs)
+    if not ((steps > 0).all() or (steps < 0).all()):
+        raise ValueError("the ramp must be strictly monotonic")
+    order = np.argsort(inputs)
+    inputs, decisions = inputs[order], decisions[order]
+    if decisions[0] or not decisions[-1]:
+        raise ValueError("the ramp does not reach both decisions: it does not span the threshold")
+    low = int((~decisions).sum())
+    return float((inputs[low - 1] + inputs[low]) / 2)
+
+
+def decision_balance(amplitude, zero_difference, difference, threshold):
+    """IF amplitude at which the detector's difference reaches the comparator's threshold.
+
+    amplitude is the IF peak amplitude of the run, difference the detector's
+    output difference there and zero_difference the same with no IF. The
+    detector is square law, so its difference is linear in the amplitude
+    squared.
+    """
+    amplitude = _positive(amplitude, "amplitude")
+    values = {}
+    for name, value in (("zero_difference", zero_difference), ("difference", difference),
+                        ("threshold", threshold)):
+        try:
+            values[name] = float(value)
+        except (TypeError, ValueError):
+            raise ValueError(f"{name} must be a number, got {value!r}") from None
+        if not math.isfinite(values[name]):
+            raise ValueError(f"{name} must be finite, got {values[name]}")
+    rise = values["difference"] - values["zero_difference"]
+    if rise <= 0:
+        raise ValueError("the detector difference does not rise with the IF amplitude")
+    share = (values["threshold"] - values["zero_difference"]) / rise
+    # The square law is followed at most 6 dB from the run's own level. Outside a share of
+    # 0.5 to 1.5 the balance is over 1.7 dB from the run's level, so a figure read there is
+    # a clear miss, however well the law holds that far.
+    if not 0.25 <= share <= 4.0:
+        raise ValueError(
+            f"the threshold is {share:.2f} of the run's square-law rise, too far to follow the law")
+    return amplitude * math.sqrt(share)

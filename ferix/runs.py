@@ -16,8 +16,11 @@ def trimmed_code(corner):
     return code, in_range, table
 
 
-def receive(corner, name, code, dbm, lo_dbm=0.0, extra="", save="", stop=STOP):
-    """Receive-mode transient of ferix_analog; returns time and the vectors v(ifp)-v(ifn) and SAVE."""
+def receive(corner, name, code, dbm, lo_dbm=0.0, extra="", save="", stop=STOP, after=""):
+    """Receive-mode transient of ferix_analog; returns time and the vectors v(ifp)-v(ifn) and SAVE.
+
+    EXTRA goes into the circuit and AFTER into the control block after the run.
+    """
     lines = [
         decks.supplies(),
         decks.analog_top(code),
@@ -29,6 +32,7 @@ def receive(corner, name, code, dbm, lo_dbm=0.0, extra="", save="", stop=STOP):
         "set num_threads=1",
         f"tran 1p {stop} {stop - WINDOW - 0.1e-9:.4g} 1p",
         f"wrdata {name}.dat v(ifp)-v(ifn) {save}",
+        after,
         ".endc",
     ]
     spice.run(corner, name, "\n".join(lines))

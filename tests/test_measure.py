@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from ferix.measure import (
-    balance_amplitude, fourier_amplitude, gain_db, read_wrdata, square_law_crossing, window_mean)
+    decision_balance, fourier_amplitude, gain_db, initial_solution, printed_parameters,
+    ramp_threshold, read_wrdata, window_mean)
 
 IF_HZ = 100e6
 RESIDUE_HZ = 24e9
@@ -141,65 +142,6 @@ def test_read_wrdata_missing_file(tmp_path):
         read_wrdata(tmp_path / "missing.dat", 1)
 
 
-# Detector balance
-
-def square_law_sweep(balance_v, vtargets):
-    vtargets = np.asarray(vtargets, dtype=float)
-    return vtargets, 0.8 * (balance_v**2 - vtargets**2)
-
-
-def test_balance_amplitude_square_law():
-    vtargets, differences = square_law_sweep(0.42, np.linspace(0.3, 0.6, 4))
-    expected = math.sqrt(2) * 0.42 / 10.0
-    assert balance_amplitude(vtargets, differences) == pytest.approx(expected, rel=1e-12)
-    assert balance_amplitude(vtargets, differences, ratio=5.0) == pytest.approx(2 * expected)
-
-
-def test_balance_amplitude_either_sign_and_order():
-    vtargets, differences = square_law_sweep(0.42, [0.3, 0.4, 0.5, 0.6])
-    expected = math.sqrt(2) * 0.42 / 10.0
-    for sign in (1.0, -1.0):
-        assert balance_amplitude(vtargets, sign * differences) == pytest.approx(expected)
-        assert balance_amplitude(vtargets[::-1], sign * differences[::-1]) == pytest.approx(
-            expected
-        )
-
-
-def test_balance_amplitude_interpolates_in_square():
-    # linear in vtarget squared: 0 at sqrt(0.5 * (0.09 + 0.25))
-    result = balance_amplitude([0.3, 0.5], [-1.0, 1.0], ratio=1.0)
-    assert result == pytest.approx(math.sqrt(2) * math.sqrt(0.17))
-
-
-def test_balance_amplitude_exact_zero():
-    assert balance_amplitude([0.3, 0.4, 0.5], [-1.0, 0.0, 2.0], ratio=1.0) == pytest.approx(
-        math.sqrt(2) * 0.4
-    )
-
-
-def test_balance_amplitude_bad_input():
-    with pytest.raises(ValueError, match="does not change sign"):
-        balance_amplitude([0.3, 0.4, 0.5], [1.0, 2.0, 3.0])
-    with pytest.raises(ValueError, match="does not change sign"):
-        balance_amplitude([0.3, 0.4, 0.5], [-1.0, -2.0, -3.0])
-    with pytest.raises(ValueError, match="at least two"):
-        balance_amplitude([0.3], [0.0])
-    with pytest.raises(ValueError, match="differences has"):
-        balance_amplitude([0.3, 0.4], [1.0, -1.0, 2.0])
-    with pytest.raises(ValueError, match="NaN"):
-        balance_amplitude([0.3, 0.4, 0.5], [1.0, math.nan, -1.0])
-    with pytest.raises(ValueError, match="NaN"):
-        balance_amplitude([0.3, math.nan, 0.5], [1.0, 0.5, -1.0])
-    with pytest.raises(ValueError, match="more than once"):
-        balance_amplitude([0.3, 0.4, 0.5], [1.0, -1.0, 1.0])
-    with pytest.raises(ValueError, match="repeat"):
-        balance_amplitude([0.3, 0.3, 0.5], [1.0, 0.5, -1.0])
-    with pytest.raises(ValueError, match="negative"):
-        balance_amplitude([-0.3, 0.5], [1.0, -1.0])
-    with pytest.raises(ValueError, match="ratio"):
-        balance_amplitude([0.3, 0.5], [1.0, -1.0], ratio=0.0)
-
-
 # Gain
 
 def test_gain_db():
@@ -242,22 +184,142 @@ def test_window_mean_rejects_garbled_records():
         window_mean(time, values, 0.0, 10e-9)
 
 
-def test_square_law_crossing_known_answer_in_both_orders():
-    # difference = k (a^2 - 0.06^2) crosses at exactly 0.06 for any two bracketing points
-    levels = [0.05, 0.075]
-    differences = [3.0 * (level**2 - 0.06**2) for level in levels]
-    assert square_law_crossing(levels, differences) == pytest.approx(0.06, rel=1e-12)
-    assert square_law_crossing(levels[::-1], differences[::-1]) == pytest.approx(0.06, rel=1e-12)
-    # a negative slope crosses at the same level
-    assert square_law_crossing(levels, [-d for d in differences]) == pytest.approx(0.06, rel=1e-12)
+# Operating point from an ngspice log
+
+TRANSIENT_LOG = """Circuit: * FERIX tracking at tt
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+xf.detp                               0.378171
+xf.detn                               0.430235
+vdd#branch                        -7.04098e-06
+
+No. of Data Rows : 1234
+"""
 
 
-def test_square_law_crossing_rejects_bad_sweeps():
-    with pytest.raises(ValueError):
-        square_law_crossing([0.05, 0.07], [1.0, 2.0])
-    with pytest.raises(ValueError):
-        square_law_crossing([0.05], [1.0])
-    with pytest.raises(ValueError):
-        square_law_crossing([0.05, 0.07], [1.0])
-    with pytest.raises(ValueError):
-        square_law_crossing([0.05, float("nan")], [1.0, -1.0])
+def test_initial_solution_reads_nodes():
+    values = initial_solution(TRANSIENT_LOG, ["xf.detp", "xf.detn"])
+    assert values == {"xf.detp": 0.378171, "xf.detn": 0.430235}
+    assert values["xf.detp"] - values["xf.detn"] == pytest.approx(-0.052064)
+    assert initial_solution(TRANSIENT_LOG, ["XF.DETN"]) == {"XF.DETN": 0.430235}
+
+
+def test_initial_solution_missing_or_garbled():
+    with pytest.raises(ValueError, match="holds no xf.cmp"):
+        initial_solution(TRANSIENT_LOG, ["xf.cmp"])
+    with pytest.raises(ValueError, match="0 initial transient solutions"):
+        initial_solution("Circuit: * empty\nNo. of Data Rows : 0\n", ["vdd"])
+    with pytest.raises(ValueError, match="2 initial transient solutions"):
+        initial_solution(TRANSIENT_LOG + TRANSIENT_LOG, ["vdd"])
+    with pytest.raises(ValueError, match="not a number"):
+        initial_solution(TRANSIENT_LOG.replace("0.378171", "0.37x171"), ["xf.detp"])
+    with pytest.raises(ValueError, match="garbled"):
+        initial_solution(TRANSIENT_LOG.replace("0.378171", "0.37 8171"), ["xf.detp"])
+    with pytest.raises(ValueError, match="twice"):
+        initial_solution(TRANSIENT_LOG.replace("xf.detn ", "xf.detp "), ["xf.detp"])
+    with pytest.raises(ValueError, match="no table"):
+        initial_solution(TRANSIENT_LOG.split("Node")[0], ["vdd"])
+
+
+# Device parameters printed by ngspice
+
+PARAMETER_LOG = """Circuit: * FERIX tracking at tt
+@n.xf.xcmp.xminp.nsg13_lv_pmos[delvto] = -1.234500000e-03
+@n.xf.xcmp.xminp.nsg13_lv_pmos[w] = 1.6002000000e-05
+@n.xf.xcmp.xrlp.nr1[nsmm_rsh] = 9.2557192409e-01
+@c.xf.xcmp.xcfp.c1[scale] = 9.9848095122e-01
+No. of Data Rows : 1234
+"""
+
+
+def test_printed_parameters_reads_values():
+    names = ["@n.xf.xcmp.xminp.nsg13_lv_pmos[delvto]", "@c.xf.xcmp.xcfp.c1[scale]",
+             "@N.XF.XCMP.XRLP.NR1[NSMM_RSH]"]
+    values = printed_parameters(PARAMETER_LOG, names)
+    assert values == {names[0]: -1.2345e-3, names[1]: 0.99848095122, names[2]: 0.92557192409}
+
+
+def test_printed_parameters_missing_or_garbled():
+    with pytest.raises(ValueError, match="prints no @n.xf.xcmp.xminn"):
+        printed_parameters(PARAMETER_LOG, ["@n.xf.xcmp.xminn.nsg13_lv_pmos[w]"])
+    with pytest.raises(ValueError, match="not a number"):
+        printed_parameters(PARAMETER_LOG.replace("1.6002000000e-05", "1.6x02e-05"), [])
+    with pytest.raises(ValueError, match="non-finite"):
+        printed_parameters(PARAMETER_LOG.replace("1.6002000000e-05", "nan"), [])
+    with pytest.raises(ValueError, match="twice"):
+        printed_parameters(PARAMETER_LOG + PARAMETER_LOG.splitlines()[1] + "\n", [])
+
+
+# Comparator threshold over a ramp and the balance at the decision
+
+def test_ramp_threshold_known_answer():
+    up = np.linspace(-8e-3, 8e-3, 161)          # 0.1 mV steps
+    clean = up > 1.23e-3
+    assert ramp_threshold(up, clean) == pytest.approx(1.25e-3, abs=1e-9)
+    # the same threshold read on the way down
+    assert ramp_threshold(up[::-1], clean[::-1]) == pytest.approx(1.25e-3, abs=1e-9)
+    # chatter either side of the threshold leaves the count, and so the threshold, alone
+    chatter = clean.copy()
+    index = int(np.argmax(clean))
+    chatter[index - 2], chatter[index + 1] = True, False
+    assert ramp_threshold(up, chatter) == pytest.approx(1.25e-3, abs=1e-9)
+
+
+def test_ramp_threshold_bad_ramps():
+    up = np.linspace(-8e-3, 8e-3, 161)
+    with pytest.raises(ValueError, match="does not span"):
+        ramp_threshold(up, up > 9e-3)
+    with pytest.raises(ValueError, match="does not span"):
+        ramp_threshold(up, up > -9e-3)
+    with pytest.raises(ValueError, match="monotonic"):
+        ramp_threshold(np.concatenate((up, up[::-1])), np.concatenate((up, up[::-1])) > 0)
+    with pytest.raises(ValueError, match="booleans"):
+        ramp_threshold(up, (up > 0).astype(float))
+    with pytest.raises(ValueError, match="one for each"):
+        ramp_threshold(up, up[:-1] > 0)
+    with pytest.raises(ValueError, match="NaN"):
+        ramp_threshold(np.where(up > 5e-3, np.nan, up), up > 0)
+
+
+def square_law_detector(amplitude, balance=0.0594, threshold=0.0008):
+    """Detector difference 13 V^-1 (A^2 - balance^2) + threshold, as the detector at tt."""
+    slope = 13.0
+    zero = -slope * balance**2 + threshold
+    return zero, zero + slope * amplitude**2
+
+
+@pytest.mark.parametrize("amplitude", [0.05, 0.0594, 0.07])
+def test_decision_balance_known_answer(amplitude):
+    zero, difference = square_law_detector(amplitude)
+    assert decision_balance(amplitude, zero, difference, 0.0008) == pytest.approx(0.0594, rel=1e-9)
+
+
+def test_decision_balance_catches_threshold_slips():
+    zero, difference = square_law_detector(0.066, threshold=0.002)
+    right = decision_balance(0.066, zero, difference, 0.002)
+    assert right == pytest.approx(0.0594, rel=1e-9)
+    # a threshold of the wrong sign, or left out, moves the balance by more than 0.1 dB
+    for wrong in (decision_balance(0.066, zero, difference, -0.002),
+                  decision_balance(0.066, zero, difference, 0.0)):
+        assert abs(20 * math.log10(wrong / right)) > 0.1
+
+
+def test_decision_balance_bad_input():
+    zero, difference = square_law_detector(0.06)
+    with pytest.raises(ValueError, match="does not rise"):
+        decision_balance(0.06, difference, zero, 0.0008)
+    with pytest.raises(ValueError, match="too far"):
+        decision_balance(0.06, zero, difference, 0.5)
+    with pytest.raises(ValueError, match="too far"):
+        decision_balance(0.06, zero, difference, zero + 0.2 * (difference - zero))
+    with pytest.raises(ValueError, match="amplitude"):
+        decision_balance(-0.06, zero, difference, 0.0008)
+    with pytest.raises(ValueError, match="threshold"):
+        decision_balance(0.06, zero, difference, math.nan)
+    with pytest.raises(ValueError, match="difference"):
+        decision_balance(0.06, zero, "x", 0.0008)
