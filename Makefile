@@ -15,7 +15,7 @@ build/rtl/trim_sar_sim.vvp: rtl/trim_sar.sv Makefile
 
 rtl: build/rtl/trim_sar_sim.vvp
 
-receive: rtl
+receive: rtl layout
 	signoff sim $(CONFIG) receive --corner tt
 	cat build/signoff/ferix.sim.receive/spec/table.md
 

@@ -51,8 +51,8 @@ while designing and are not part of CI.
        low-pass at the detector input keeps the quad's ripple at twice the LO out of the
        squarer. Not yet enough: squarer mismatch and the comparator's offset still move
        the reading by more than 1 dB (three attempts in Design failures).
-     - tracking, three mismatch samples at every corner (unmet, pending); selftrim at
-       every corner without mismatch.
+     - tracking, three mismatch samples at tt (unmet, pending); selftrim at every corner
+       without mismatch.
    * - R5
      - The tester supplies no clock.
      - serious
@@ -173,7 +173,8 @@ E1 to E6 from the plan's sections on the drawn core and run time.
        from the whole-circuit run, and balances the detector's square law against it.
        The detector's own changes are in the detector_tracking entries of Design
        failures.
-     - tracking with its three samples at every corner.
+     - tracking with its three samples at tt (unmet, pending), and a scratch run with
+       three samples at each corner.
    * - D4
      - The DAC's headroom at the top codes was not shown.
      - serious

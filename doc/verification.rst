@@ -1,19 +1,23 @@
 Verification
 ============
 
-Every row of the specification is judged by ``signoff run signoff/ferix.toml``, which runs
+Every row of the specification is judged by ``signoff run signoff/ferix.toml``. It runs
 the benches below at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, rppd, cap_cmim and
 npn13G2 at their worst-case corners) and ff_hot (ff, 1.26 V, 125 C, best-case corners),
-with three fixed-seed mismatch samples where the row asks for them. Until ferix_core is
-drawn, every bench simulates the schematic with estimated wire loads.
+with three fixed-seed mismatch samples at tt where the row asks for them. ferix_core, the LNA
+pair, couplers, folding sources, quad and IF load, is drawn by ``make layout`` and every
+bench simulates it as extracted from that layout. The other cells are schematics.
+``signoff run signoff/ferix_core.toml`` checks the drawn core alone: DRC, LVS against
+circuits/core.sp and the balance of its differential ports.
 
 Benches
 -------
 
 All RF benches drive RF at 24.1 GHz and the LO at 24.0 GHz (0 dBm available) from sources
-with 50 ohm a side to ground, load the IF with 2 kohm differential, and take every figure
-over the last two IF periods (20 ns). Gains are per volt available at the antenna port,
-half the source's EMF.
+with 50 ohm a side to ground, and load the IF with 2 kohm differential. Gains are per volt
+available at the antenna port, half the source's EMF, and are taken over two IF periods
+(20 ns) after 10 ns of settling. The whole-circuit decks share benches/whole.inc, which
+also gives the DAC bits their code as initial conditions of the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -25,56 +29,73 @@ half the source's EMF.
    * - receive
      - deck
      - The top cell ``ferix`` with the trim logic in d_cosim, receive mode, trim pins at
-       code 16, RF at -40 dBm, 40 ns.
+       code 16, RF at -40 dBm, 30 ns. The post refuses a figure when the trim pins or the
+       DAC bits do not carry code 16.
    * - power
      - deck
-     - The same run, supply current averaged over the last 20 ns.
+     - The same run, supply current averaged over its last 20 ns.
    * - selftrim
      - deck
      - ``ferix`` in production test: test_en high from the start, reset released at 2 ns,
-       vtarget 0.42 V, a -30 dBm tone and the LO, no clock source, 560 ns. The gain is
-       printed only when done and in_range are high at the end.
+       vtarget 0.42 V, a -30 dBm tone and the LO, no clock source, 480 ns. The gain is
+       taken over the last two IF periods and printed only when done and in_range are
+       high and the DAC bits carry the code found.
    * - cg
      - command
-     - Model block runs, the trim search against the model, then a 40 ns transient of
-       ``ferix_analog`` at the code found (RF -40 dBm).
+     - The model's block runs, the trim search against the model, then a 30 ns transient
+       of ``ferix_analog`` at the code found (RF -40 dBm). Prints the gain and its
+       difference from the model.
    * - sparam
      - command
-     - AC of ``ferix_analog`` at the trimmed code, S11 from 24.0 to 24.25 GHz.
+     - AC of ``ferix_analog`` at the trimmed code: S11 from 24.0 to 24.25 GHz, and the
+       LNA's Edwards-Sinsky factor mu as a differential two-port from 0.1 to 100 GHz,
+       port 2 at the collectors with every load in place.
    * - noise
      - command
      - .noise at 24.1 GHz to the LNA collectors in their mixer load, at the trimmed code.
        The source halves are noiseless and their noise at 290 K is added.
    * - compression
      - command
-     - Two 40 ns transients at -45 and -25 dBm at the trimmed code.
+     - Two 30 ns transients at -45 and -25 dBm at the trimmed code.
    * - isolation
      - command
-     - A 40 ns transient with the LO only; the 24.0 GHz power in the RF source's two 50 ohm
-       halves.
+     - A 30 ns transient with the LO only, the 24.0 GHz power in the RF source's two
+       50 ohm halves, three mismatch samples.
    * - tracking
      - command
-     - Two 90 ns transients at -34 and -26 dBm at the trimmed code, vtarget static. The IF
-       amplitude that balances the detector against its replica is interpolated in
-       amplitude squared and compared with the law's sqrt(2) vtarget / 10.
+     - Three mismatch samples. A 50 ns whole-circuit run at -30 dBm and the trimmed code
+       gives the detector's output difference, and its operating point the difference at
+       no IF. The run prints every comparator device's mismatched parameters, and a short
+       deck of the comparator alone, altered to those values, ramps its input from -8 to
+       +8 mV differential and back, 0.1 mV a decision of the 100 MHz clock, through the
+       detector's output resistance, at reltol 1e-4. The balance is the IF amplitude at
+       which the detector's square law reaches that threshold, so the comparator's
+       preamplifier and latch offsets are in the figure. The gain read through the balance is compared with the gain on the IF
+       waveform.
    * - cmfb_loop
      - deck
      - AC loop gain broken between the CMFB output and the IF sinks, with a replica of the
        sink gates as the amplifier's load.
    * - startup
      - deck
-     - The bias block on a 10 us supply ramp, 20 us.
+     - The bias block on a 10 us supply ramp, and a second copy on a 100 ns supply step,
+       20 us.
    * - cm_stability
      - deck
      - AC common-mode impedance of the RF port from 0.1 to 100 GHz (project's own row).
    * - logic
      - command
      - The Icarus testbench tests/logic/tb_trim_sar.sv, no corners.
+   * - core_balance
+     - deck
+     - ferix_core alone (signoff/ferix_core.toml) at its operating point, AC: the
+       capacitance of each port of the LNA collectors and quad gates at 24 GHz and of the
+       IF pins at 1 GHz, one port driven at a time.
 
-The model's block runs are an AC run of the LNA with its coils, bias and DAC at each of the
-32 codes (Thevenin voltage and impedance at the collectors), and a 30 ns transient of the
-mixer with its IF load, CMFB, LO buffer, detector and test clock, driven by a 20 uA RF
-current at the couplers.
+The model's block runs are two AC runs a code of the analog top at each of the 32 codes
+(the Norton current and impedance at the LNA collectors) and one transient of the same
+top at code 16, one IF period after 10 ns, for the quad's switching admittance and its
+conversion to the IF. Each run takes ferix_core as signoff hands it over, extracted.
 
 Planted faults
 --------------
@@ -88,58 +109,187 @@ Planted faults
    * - tests/faults/coils_skip_cm_damping.patch
      - The LNA coils' centre tap is wired to vdd, bypassing the common-mode damping
        resistor.
-     - lna_common_mode_stability (-2.17 ohm at tt in a patched copy)
+     - lna_common_mode_stability
    * - tests/faults/couplers_at_first_estimate.patch
-     - The mixer's couplers are drawn at 80 fF, the first estimate, instead of 38 fF. The
-       gain rises at every code, and so does the model's.
+     - The core's couplers are drawn at 80 fF instead of 64 fF, and the layout is built
+       again (``make layout``). The gain rises at every code, and so does the model's.
      - receive_typical
    * - tests/faults/sync_cleared_by_reset_only.patch
      - Only rst_n clears the start synchroniser.
-     - logic_bench (many cases fail in a patched copy)
+     - logic_bench
+   * - tests/faults/coupler_plates_reversed.patch
+     - One coupler cap_cmim is drawn with its plates reversed, top plate on the fold
+       node (``make gds``).
+     - lvs:ferix_core
+
+signoff applies each patch to a copy of the project, runs the build that the table names,
+and requires the row named to fail. The core's fault is run by signoff/ferix_core.toml,
+the others by signoff/ferix.toml.
+
+Crossings
+---------
+
+``make crossings`` runs each block's short benches once, outside CI, at the crossings
+that the specification's ranges allow: ss at 1.14 V and -40 C (ss_cold), ff at 1.14 V and
+125 C (ff_hot_low), and the passives crossed against the transistors, ss with rppd and
+cap_cmim at bcs (ss_cold_rc_bcs) and ff with them at wcs (ff_hot_low_rc_wcs). The figures
+below are from that run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_cold_rc_bcs
+     - ff_hot_low_rc_wcs
+   * - Trimmed code (model search)
+     - 25
+     - 7
+     - 27
+     - 4
+   * - Conversion gain, dB
+     - 12.27
+     - 12.46
+     - 12.37
+     - 12.62
+   * - Model error, dB
+     - 0.16
+     - 0.04
+     - 0.12
+     - 0.25
+   * - S11 worst, dB
+     - -11.0
+     - -17.3
+     - -14.9
+     - -19.4
+   * - LNA mu, least
+     - 1.041
+     - 1.042
+     - 1.047
+     - 1.036
+   * - LNA noise figure, dB
+     - 2.22
+     - 3.17
+     - 2.01
+     - 3.65
+   * - CMFB phase margin, deg
+     - 64.9
+     - 72.8
+     - 67.9
+     - 68.1
+   * - Start-up on the ramp, us
+     - 0.02
+     - 0.65
+     - 0.06
+     - 0.48
+   * - Start-up on the step, us
+     - 0.20
+     - 0.25
+     - 0.24
+     - 0.28
+   * - Common-mode resistance, least, ohm
+     - 0.040
+     - 0.048
+     - 0.048
+     - 0.041
+   * - DAC code 24 against its units, %
+     - -5.5
+     - -1.4
+     - -6.1
+     - -1.1
+   * - DAC code 31 against its units, %
+     - -6.6
+     - -2.7
+     - -7.4
+     - -2.3
+   * - DAC headroom at code 31, V
+     - 0.167
+     - 0.229
+     - 0.156
+     - 0.230
+   * - DAC code 31 over code 16
+     - 1.96
+     - 1.95
+     - 1.95
+     - 1.96
+
+Every row holds at every crossing. The trimmed gain stays inside 11 to 14 dB, 12.27 to
+12.62 dB. At ss_cold with the passives at bcs the DAC's code 31 is 7.4 % under its unit
+weights with 0.156 V across its output cells, because the copies run at a lower
+source-drain voltage than their diode, but the codes stay monotonic and code 31 stays
+1.95 times code 16, so the trim keeps its reach (D4 in the design review).
+
+Settling
+--------
+
+The receive gain at tt held within 0.002 dB between the 10 to 30 ns window and one 40 ns
+later, and at ss_cold within 0.007 dB (scratch runs of the whole circuit, schematic, see
+Design failures), so the gain runs settle for 10 ns.
 
 Run time
 --------
 
-A 10 ns run of the whole circuit at tt, receive mode, took 17 241 timepoints and 68 to
-93 s of CPU (two runs, with other jobs sharing the machine), about 4 to 5 ms a
-timepoint. The same run without the trim logic took 10 008 timepoints and 30 s: the
-event-driven bridges and the standard-cell buffers force about 70% more timepoints even
-when the logic is idle. A maximum step of 2 ps instead of 1 ps gave no fewer timepoints.
-
-At reltol 1e-4 the analog circuit alone took 8 ms a timepoint at 0.5 ps steps, so the
-configuration runs at reltol 1e-3 with Gear integration, which holds the 1 ps step limit.
-At reltol 1e-3 and 40 ns the gain at code 11 and tt moved from 12.05 dB (reltol 1e-4,
-60 ns) to 11.75 dB, part of which is the shorter settling (scratch runs, earlier model).
-
-Elapsed time of each bench at one corner, from single runs made with 8 to 12 jobs sharing
-the 8 cores, so CPU time is at most this:
+The CPU time of each bench comes from CI's whole run on a clean clone of this landing
+(``.ci/run``, 8 cores). The processes of each bench were read every 2 s while it ran, and
+the command benches that had finished before the reading started were timed again alone
+in the same clone with the same seeds. The reading undercounts by about 3 % against
+``time`` on the repeated benches.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Elapsed at one corner
-   * - receive, power
-     - 6 to 8 min
+     - Runs
+     - CPU minutes
    * - selftrim
-     - 60 to 75 min, 50 to 60 CPU minutes a corner (an earlier run at tt, sharing
-       the machine with 12 jobs, was stopped by its 60 minute limit; the limit is now
-       150 minutes)
-   * - cg
-     - 4 min
+     - 3 corners
+     - 86.1
    * - compression
-     - 7 min
-   * - isolation
-     - 4.5 min a sample, three samples
+     - 3 corners
+     - 12.8
    * - tracking
-     - 12 to 13 min a sample, three samples (with the earlier three-step vtarget run)
-   * - sparam, noise, cm_stability, cmfb_loop, startup
-     - under 1 min each
-   * - logic
-     - 2 s
+     - 3 samples at tt
+     - 11.6
+   * - cg
+     - 3 corners
+     - 7.9
+   * - isolation
+     - 3 samples at tt
+     - 7.4
+   * - receive
+     - 3 corners
+     - 5.1
+   * - sparam
+     - 3 corners
+     - 3.5
+   * - noise
+     - 3 corners
+     - 3.5
+   * - power
+     - tt
+     - 1.6
+   * - couplers_at_first_estimate
+     - receive at tt, with its layout build
+     - 1.7
+   * - cmfb_loop, startup, cm_stability, logic, the other two faults
+     -
+     - under 0.3 together
+   * - signoff/ferix_core.toml (DRC, LVS, extraction, core_balance, its fault)
+     -
+     - under 0.3
 
-CI does not stay under 30 minutes on 8 cores. The self-trim run is the longest job: 560 ns
-of the whole circuit at about 1.7 timepoints a picosecond took 50 to 60 CPU minutes a
-corner, and the three corners run side by side with the other benches. The whole CI run
-on a clean clone took 87 minutes on 8 cores and 268 CPU minutes, with the three self-trim
-runs as the last jobs to finish and the planted faults after them.
+The whole ``.ci/run``, the pytest suite, the builds and both configurations, took
+148 CPU minutes (8797 s user and 78 s system) and 39 minutes on 8 cores, so it stays
+inside the 150 minute aim and two cores finish it in about 75 minutes plus what the
+three self-trim runs wait for each other. The self-trim run holds most of it: 480 ns of
+the whole circuit with the trim logic at 1 ps steps, 29 CPU minutes a corner. The five trial
+bits and the two window strobes take three 50 MHz state clocks each, 420 ns, and the gain
+is read over the last two IF periods after done, so the run cannot be shortened much
+without cutting the search.
+
+The levers that brought it there are in the design review under E1. The largest was
+ngspice's cut of the truncation tolerance to 1 for the whole circuit when any XSPICE
+instance is present (70 % more timepoints), undone by ``set xtrtol=7``. With that
+tolerance the run steps on a 1 ps grid, so the trim logic's event delays sit half a
+picosecond off it (Design failures).

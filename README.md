@@ -27,59 +27,75 @@ that it takes from the IF tone.
 |---|---|---|
 | Bias | circuits/bias.sp | Weak-inversion beta-multiplier with start-up, copies for every block, vgq, vcm_ref |
 | Trim DAC | circuits/trim_dac.sp | 5-bit steered current DAC, 0.3 to 2 times the code-16 current of 100 uA |
-| LNA | circuits/lna.sp, circuits/coils.sp | Neutralised npn13G2 pair, L-match, common-mode damping; lumped coils with Q = 12 |
-| Mixer | circuits/mixer.sp | Cc couplers, pMOS folding sources, pMOS quad |
-| IF load and CMFB | circuits/ifload.sp, circuits/cmfb.sp | Centre-tapped rppd load, two-stage Miller CMFB |
+| Core | circuits/core.sp, layout/ferix_core.py | The drawn cell ferix_core: neutralised npn13G2 LNA pair, Cc couplers, pMOS folding sources, pMOS quad, centre-tapped rppd IF load and its nMOS sinks |
+| LNA periphery | circuits/lna.sp, circuits/coils.sp | Input DC blocks and pin shunts, collector de-Q, common-mode damping, base bias; lumped coils with Q = 12 |
+| CMFB | circuits/cmfb.sp | First stage of the IF common-mode loop, comparing the centre tap with vcm_ref |
 | LO buffer | circuits/lobuf.sp | DC blocks, 100 ohm termination, npn13G2 CML pair with tuned loads |
 | Detector, comparator | circuits/detector.sp, circuits/comparator.sp | Ratiometric squarer with a vtarget-driven replica; preamplifier and StrongARM latch |
 | Test clock | circuits/testclk.sp | IF limiter to CMOS, enabled by test_en |
 | Trim logic | rtl/trim_sar.sv, circuits/logic.sp | Successive-approximation search, run in ngspice through d_cosim under Icarus |
-| Top | circuits/core.sp, circuits/ferix.sp | ferix_core (LNA, mixer, IF load), ferix_analog, ferix |
+| Top | circuits/ferix.sp | ferix_analog and ferix |
+
+The core is drawn from the kit's PCells by one KLayout script. The LNA pair is one row
+ABBA ABBA with its neutralising dummies at the ends, the quad is mirrored about the cell's
+axis, and the folding sources and IF sinks are interleaved on that axis.
+`make layout` writes the GDS, extracts it with `signoff extract` and joins each
+transistor's fingers. The GDS and the extraction stay in build/ and are not committed.
+
+![ferix_core layout](doc/ferix_core_layout.png)
 
 ## Results
 
-Every figure below comes from a simulation of the schematic, transistors with estimated
-wire loads, made by the named bench of `signoff/ferix.toml` at the corner given. Nothing
-has been drawn or extracted yet, so the rows that the specification judges on the
-extracted core are judged on the schematic for now. The worst figure over tt, ss_cold and
-ff_hot is given with its corner. The figures come from CI's whole `signoff run` on a clean
-clone of this landing's circuits and benches, which ended SIGNOFF OPEN; the commits after
-that run changed documents only.
+Every figure below comes from CI's whole `signoff run` of both configurations on a clean
+clone of this landing, which ended SIGNOFF PASS for signoff/ferix_core.toml and SIGNOFF
+OPEN for signoff/ferix.toml, open only on the rows of signoff/pending. ferix_core is
+simulated as extracted from its layout in every bench, and the other cells as schematics
+(transistors). The worst figure over tt, ss_cold and ff_hot is given with its corner.
+Rows with mismatch samples are judged on three fixed-seed samples at tt. After that run only the documents and the `make` target
+changed.
 
-| Row | Figure | Limit | Worst figure | Bench, source |
-|---|---|---|---|---|
-| conversion_gain | cg.cg_db | 11 to 14 dB | 12.14 dB (tt); 12.14 to 12.48 over the corners | cg, schematic |
-| s11 | sparam.s11_max_db | at most -8 dB | -12.1 dB (ss_cold) | sparam, schematic |
-| lna_noise_figure | noise.nf_lna_db | at most 5 dB | 2.62 dB (ff_hot) | noise, schematic (.noise) |
-| compression | compression.gain_drop_db | at most 1 dB | 0.43 dB (ss_cold) | compression, schematic |
-| lo_rf_isolation | isolation.lo_rf_db | at least 30 dB | 55.6 dB (tt, mismatch sample 1) | isolation, schematic |
-| detector_tracking | tracking.error_db | at most 1 dB | unmet: 1.13 and 1.19 dB on two samples at tt, the third does not bracket the balance | tracking, schematic |
-| power | power.total_mw | at most 20 mW (tt) | 9.04 mW | power, schematic |
-| dsb_noise_figure (stretch) | budget.dsb_nf_db | at most 8 dB | not built | budget, model |
-| untrimmed_spread (stretch) | receive.cg_db | 11.5 to 14.5 dB | unmet: 11.17 dB (ss_cold); 12.33 (tt), 11.91 (ff_hot) | receive, schematic |
-| receive_typical | receive.cg_db | 11 to 14 dB (tt) | 12.33 dB | receive, schematic |
-| selftrim | selftrim.cg_db | 11 to 14 dB | 12.23 dB (tt); 12.23 to 12.48 over the corners, done and in_range high | selftrim, schematic |
-| cmfb_stability | cmfb_loop.pm_deg | at least 45 deg | 66.7 deg (ss_cold) | cmfb_loop, schematic |
-| bias_startup | startup.settle_us | at most 5 us | 0.51 us (ff_hot) | startup, schematic |
-| model_agreement | cg.model_error_db | at most 1 dB | 0.31 dB (ss_cold) | cg, model against schematic |
-| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0, 0 | logic, Icarus |
-| flow rows | flow.* | slack at least 0, no violation | not built | flow |
-| lna_common_mode_stability (own) | cm_stability.min_re_zcm_ohm | at least 0 ohm | +0.055 ohm (ss_cold) | cm_stability, schematic |
+| Row | Limit | Worst figure | Bench, source |
+|---|---|---|---|
+| conversion_gain | 11 to 14 dB | 12.27 dB (ss_cold); 12.27 to 12.55 | cg, extracted core |
+| s11 | at most -8 dB | -11.0 dB (ss_cold) | sparam, extracted core |
+| lna_noise_figure | at most 5 dB | 3.39 dB (ff_hot) | noise (.noise), extracted core |
+| compression | at most 1 dB | 0.73 dB (ss_cold) | compression, extracted core |
+| lo_rf_isolation | at least 30 dB | 52.98 dB (tt, sample 1) | isolation, extracted core |
+| detector_tracking | at most 1 dB | unmet: 2.84 dB (tt, sample 3); 0.95 to 2.84 | tracking, extracted core |
+| power | at most 20 mW (tt) | 9.15 mW | power, extracted core |
+| dsb_noise_figure (stretch) | at most 8 dB | not built | budget, model |
+| untrimmed_spread (stretch) | 11.5 to 14.5 dB | unmet: 11.23 dB (ss_cold), 14.95 dB (ff_hot); 13.48 (tt) | receive, extracted core |
+| receive_typical | 11 to 14 dB (tt) | 13.48 dB | receive, extracted core |
+| selftrim | 11 to 14 dB | 11.92 dB (ff_hot); 11.92 to 12.24, done and in_range high | selftrim, extracted core |
+| cmfb_stability | at least 45 deg | 64.9 deg (ss_cold) | cmfb_loop, extracted core |
+| bias_startup | at most 5 us | 0.51 us (ff_hot) | startup, transistors |
+| bias_startup_step (own) | at most 5 us | 0.35 us (tt) | startup, transistors |
+| model_agreement | at most 1 dB | 0.16 dB (ss_cold) | cg, model against extracted core |
+| logic_bench, logic_reset | 0 | 0, 0 | logic, Icarus |
+| flow rows | slack at least 0, no violation | not built | flow |
+| lna_common_mode_stability (own) | at least 0 ohm | +0.040 ohm (ss_cold) | cm_stability, extracted core |
+| lna_stability (own) | mu at least 1 | 1.040 (tt) | sparam, extracted core |
+| core_balance (own, ferix_core) | at most 2 % | 0.093 % (ff_hot) | core_balance, extracted core |
 
-The trim search against the model picked code 14 at tt, 22 at ss_cold and 24 at ff_hot for
-the cg bench, and the self-trim run on the transistors found 15, 24 and 22.
+The drawn core has no DRC violation, and LVS matches its 30 devices and 16 ports against
+circuits/core.sp. It covers 6817 um2 and its extraction adds 222 fF of wiring. The trim
+search against the model picked code 9 at tt, 25 at ss_cold and 3 at ff_hot for the cg
+bench, and the self-trim run on the transistors found 7, 28 and 2.
 
-Rows not met, and parts of the specification not built yet, are listed in signoff/pending.
+The same benches at the crossings of the specification's ranges, and each bench's CPU
+time, are in doc/verification.rst. Rows not met, and parts of the specification not built
+yet, are listed in signoff/pending.
 
 ## Use
 
 Two commands set up and run everything:
 
-    make          # builds the trim logic for ngspice, runs the receiver at tt and prints its table
-    make test     # CI's check: the pytest suite, then `signoff run signoff/ferix.toml` in full
+    make          # builds the trim logic and the drawn core, runs the receiver at tt and prints its table
+    make test     # CI's check: the pytest suite, then `signoff run` of signoff/ferix_core.toml and signoff/ferix.toml in full
 
 They need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with XSPICE and OSDI, Icarus
-Verilog 13, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command.
+Verilog 13, KLayout, Magic and Netgen, Python 3 with numpy and pytest, and `signoff`, the
+project's sign-off command.
 signoff runs every bench at every corner and holds each figure to the specification; its
 last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs what is
 missing and runs `make test`.
@@ -89,5 +105,7 @@ The Python package `ferix` holds the model (`ferix.model`), the trim search run 
 are in `benches/`, the Icarus testbench of the trim logic in `tests/logic/`, and the
 planted faults in `tests/faults/`.
 
-The design review is in doc/design_review.rst, the design failures met on the way in
-doc/failures.rst, and the run times in doc/verification.rst.
+`make crossings` runs the short benches once at the crossings of the specification's
+ranges, outside CI. The design review is in doc/design_review.rst, the design failures met
+on the way in doc/failures.rst, and the benches, faults, crossings and run times in
+doc/verification.rst.
