@@ -1,5 +1,7 @@
 """Transistor runs that several command benches make, each in its own folder."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from ferix import decks, model, spice, trim
@@ -9,11 +11,27 @@ STOP = 30e-9
 WINDOW = 2 / decks.IF_HZ
 
 
+@dataclass
+class Trimmed:
+    code: int
+    in_range: bool
+    table: np.ndarray          # model gain in dB, codes 0 to 31
+    norton: model.Norton
+    switching: model.Switching
+
+
+def trim_against_model(corner):
+    """The model's block runs at CORNER and the code that the trim search picks against them."""
+    norton, switching = model.gain_parts(corner)
+    table = model.conversion_gain_db(norton, switching)
+    code, in_range = trim.search(lambda trial: float(table[trial]), decks.TARGET_DB)
+    return Trimmed(code, in_range, table, norton, switching)
+
+
 def trimmed_code(corner):
     """The code that the trim search picks against the model at CORNER."""
-    table = model.gain_table(corner)
-    code, in_range = trim.search(lambda trial: float(table[trial]), decks.TARGET_DB)
-    return code, in_range, table
+    found = trim_against_model(corner)
+    return found.code, found.in_range, found.table
 
 
 def receive(corner, name, code, dbm, lo_dbm=0.0, extra="", save="", stop=STOP, after=""):

@@ -185,6 +185,11 @@ def simulate_switching(corner, code=REFERENCE_CODE):
     return Switching(code=code, v_c=complex(collector / available), k=float(if_peak / abs(collector)))
 
 
+def gain_parts(corner):
+    """The Norton table and the switching run at CORNER."""
+    return simulate_norton(corner), simulate_switching(corner)
+
+
 def gain_table(corner):
     """Model conversion gain in dB for codes 0 to 31 at CORNER."""
-    return conversion_gain_db(simulate_norton(corner), simulate_switching(corner))
+    return conversion_gain_db(*gain_parts(corner))
