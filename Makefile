@@ -25,7 +25,7 @@ logic:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout flow
 	signoff run signoff/ferix_core.toml
 	signoff run $(CONFIG)
 
@@ -53,3 +53,14 @@ gds:
 layout: gds
 	signoff extract signoff/ferix_core.toml ferix_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/ferix_core.spice build/layout/ferix_core.spice
+
+# The trim logic through the kit's stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
+# The datasheet's plots from the last whole run of signoff/ferix.toml, and the layout's picture
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py build/signoff/ferix
+	klayout -zz -r layout/ferix_core_png.py

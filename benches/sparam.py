@@ -37,6 +37,11 @@ def s11_deck(code):
         "meas ac s11_max_db max s11",
         "meas ac s11_min_db min s11",
         "print s11_max_db s11_min_db",
+        # a wider sweep for the datasheet's plot; the row is judged on the band above
+        "ac lin 51 23.0e9 25.5e9",
+        "let zin = (v(rfp)-v(rfn))/(-i(vrfp))",
+        "let s11 = db((zin-100)/(zin+100))",
+        "wrdata s11_sweep.dat s11",
         ".endc",
     ])
 

@@ -56,11 +56,21 @@ also gives the DAC bits their code as initial conditions of the operating point.
        The source halves are noiseless and their noise at 290 K is added.
    * - compression
      - command
-     - Two 30 ns transients at -45 and -25 dBm at the trimmed code.
+     - Two 30 ns transients at -45 and -25 dBm at the trimmed code, and the model's
+       compression runs (below), which give its input 1 dB point and its gain drop at
+       -25 dBm.
    * - isolation
      - command
      - A 30 ns transient with the LO only, the 24.0 GHz power in the RF source's two
-       50 ohm halves, three mismatch samples.
+       50 ohm halves, three mismatch samples. The model's leakage runs (below) at the same
+       sample give its LO power at the RF port. The bench compares the LO buffer's
+       mismatched parameters printed by both runs and stops if they differ, so the two
+       are known to carry the same sample.
+   * - budget
+     - command
+     - The model's Friis budget at the trimmed code: the LNA's .noise to the collectors,
+       and the mixer's .noise estimate (below), combined into the double-sideband noise
+       figure of the stretch row.
    * - tracking
      - command
      - Three mismatch samples. A 50 ns whole-circuit run at -30 dBm and the trimmed code
@@ -86,16 +96,95 @@ also gives the DAC bits their code as initial conditions of the operating point.
    * - logic
      - command
      - The Icarus testbench tests/logic/tb_trim_sar.sv, no corners.
+   * - flow
+     - command
+     - Reads the reports of ``make flow`` (below): the worst setup and hold slack of the
+       routed trim logic over the slow and fast Liberty corners, and the violations left
+       by the detailed router and the final DRC. No corners.
    * - core_balance
      - deck
      - ferix_core alone (signoff/ferix_core.toml) at its operating point, AC: the
        capacitance of each port of the LNA collectors and quad gates at 24 GHz and of the
        IF pins at 1 GHz, one port driven at a time.
 
-The model's block runs are two AC runs a code of the analog top at each of the 32 codes
-(the Norton current and impedance at the LNA collectors) and one transient of the same
-top at code 16, one IF period after 10 ns, for the quad's switching admittance and its
-conversion to the IF. Each run takes ferix_core as signoff hands it over, extracted.
+The model (``ferix.model``) takes its parameters from block runs that each bench makes
+at its own corner and sample. Each run takes ferix_core as signoff hands it over,
+extracted, and nothing is carried from one bench to another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Part
+     - Block runs
+     - Printed by
+   * - Gain against code
+     - Two AC runs a code of the signal path at each of the 32 codes (the Norton current
+       and impedance at the LNA collectors), and one transient at code 16, one IF period
+       after 10 ns, for the quad's switching admittance and its conversion to the IF.
+     - cg (model_cg_db, model_error_db), and every bench that trims against the model
+   * - Compression
+     - A transient of the signal path with the LO silent and the RF stepped through -50,
+       -30, -25, -20 and -15 dBm, 1 ns to settle and 12 RF periods read at each, for the
+       LNA's large-signal collector voltage. A transient with the LO at 0 dBm and
+       antiphase currents driven into the collectors at the levels that -56, -25, -20 and
+       -15 dBm give, one IF period read at each, for the quad's IF per collector volt.
+       Each ratio is interpolated (PCHIP over amplitude squared) and the 1 dB point found
+       by root search.
+     - compression (model_p1db_dbm, model_gain_drop_db)
+   * - Noise budget
+     - .noise of the LNA at 24.1 GHz to the collectors, and two .noise runs at 100 MHz of
+       the signal path with the quad gates held static at vgq plus and minus half the LO's
+       gate amplitude, for the mixer's IF density. ngspice has no periodic noise analysis,
+       so this is an estimate. It leaves out the switches' noise during the transitions
+       and the LO buffer's noise at the LO harmonics. The 2 kohm IF load stands for the
+       next stage and is noiseless.
+     - budget (dsb_nf_db, nf_lna_db, mixer_added_factor)
+   * - LO leakage
+     - A transient of the LO buffer driving the quad gates, for the 24.0 GHz phasors at
+       each gate, and two AC runs at 24.0 GHz with the quad at rest, one gate driven at a
+       time, for the transfer from the gates to the RF source's halves.
+     - isolation (model_lo_leak_dbm)
+
+Trim logic through the flow
+---------------------------
+
+``make flow`` runs flow/run.sh, which takes rtl/trim_sar.sv with its product
+SETTLE_CLOCKS of 2048 through the kit's stock OpenROAD flow scripts ($FLOW_HOME) for the
+ihp-sg13g2 platform, into build/flow. The test clock is 100 MHz with a 5 % derate, early
+0.95 and late 1.05, on cells and wires alike. The settings in flow/config.mk follow the
+platform's known traps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Why
+   * - CORNERS = slow fast, HOLD_SLACK_MARGIN = 0.05
+     - The flow repairs setup and hold at both Liberty corners, hold with 50 ps to spare.
+   * - CTS_CLUSTER_SIZE = 8, CTS_BUF_DISTANCE = 100
+     - The Liberty's fanout limit of 8 binds the clock tree too.
+   * - MAKE_TRACKS, FASTROUTE_TCL
+     - Tracks at 0.48 um by 0.42 um on Metal1 to Metal5, on the cells' grid, and a layer
+       adjustment of 0.3.
+   * - FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+     - Fill without the platform's decap cells.
+   * - CORE_UTILIZATION = 35, PLACE_DENSITY = 0.60
+     - Floorplan of a 199-cell block.
+
+After the flow, run.sh runs the flow's DRC deck on the final GDS and then one timing
+session a corner on the final database, each with only that corner's Liberty loaded,
+which writes 6_timing_slow.rpt and 6_timing_fast.rpt. Two things are left out and one is
+worked round:
+
+- The global density rules are off in the final DRC. With them on, the deck reports 15
+  density errors (Metal1 to TopMetal2, Activ, GatPoly), because the block gets its fill
+  with the chip around it, and the flow's fill covers only the metals.
+- Both corners use the flow's one nominal set of wire parasitics. The kit's flow has no
+  corner extraction rules.
+- The flow's SPEF escapes the brackets in the clock buffers' names, and OpenSTA then
+  leaves ten drivers partly unannotated. The timing sessions read a copy without the
+  escapes, and stop if any driven net is still unannotated.
 
 Planted faults
 --------------

@@ -63,6 +63,33 @@ def fourier_amplitude(time, values, frequency, periods=2):
     return float(2.0 * abs(np.dot(resampled, phasor)) / count)
 
 
+def line_spectrum(time, values, window):
+    """Frequencies and peak amplitudes of every line of the last WINDOW seconds.
+
+    The lines lie at whole multiples of 1 / WINDOW, so a tone with a whole number of
+    periods in the window falls on one line and leaks into none of the others.
+    """
+    time = _vector(time, "time")
+    values = _vector(values, "values")
+    if time.size != values.size:
+        raise ValueError(f"time has {time.size} points but values has {values.size}")
+    if time.size < 2 or not (np.diff(time) > 0).all():
+        raise ValueError("time must hold at least two strictly increasing points")
+    window = _positive(window, "window")
+    start = time[-1] - window
+    if start < time[0] - 1e-9 * window:
+        raise ValueError(f"the record spans {time[-1] - time[0]:.6g} s, shorter than {window:.6g} s")
+    start = max(start, time[0])
+
+    # resampled finer than the raw points so that nothing aliases
+    count = 2 * max(1024, 4 * int(np.count_nonzero(time >= start)))
+    grid = start + window * np.arange(count) / count
+    lines = np.fft.rfft(np.interp(grid, time, values)) / count
+    amplitude = 2 * np.abs(lines)
+    amplitude[0] /= 2
+    return np.arange(lines.size) / window, amplitude
+
+
 def read_wrdata(path, count):
     """Read an ngspice wrdata file holding count vectors.
 

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from ferix.measure import (
-    decision_balance, fourier_amplitude, gain_db, initial_solution, printed_parameters,
-    ramp_threshold, read_wrdata, window_mean)
+    decision_balance, fourier_amplitude, gain_db, initial_solution, line_spectrum,
+    printed_parameters, ramp_threshold, read_wrdata, window_mean)
 
 IF_HZ = 100e6
 RESIDUE_HZ = 24e9
@@ -323,3 +323,30 @@ def test_decision_balance_bad_input():
         decision_balance(0.06, zero, difference, math.nan)
     with pytest.raises(ValueError, match="difference"):
         decision_balance(0.06, zero, "x", 0.0008)
+
+
+def test_line_spectrum_finds_each_tone_on_its_line():
+    time = np.linspace(0.0, 25e-9, 50001)
+    values = (0.3 + 0.2 * np.cos(2 * np.pi * 24.0e9 * time)
+              + 0.05 * np.sin(2 * np.pi * 48.0e9 * time + 0.3))
+    frequency, amplitude = line_spectrum(time, values, 20e-9)
+    assert frequency[1] == pytest.approx(50e6)
+    at = {f: amplitude[np.argmin(abs(frequency - f))] for f in (0.0, 24.0e9, 48.0e9, 24.05e9)}
+    assert at[0.0] == pytest.approx(0.3, rel=1e-3)
+    assert at[24.0e9] == pytest.approx(0.2, rel=2e-3)
+    assert at[48.0e9] == pytest.approx(0.05, rel=5e-3)
+    assert at[24.05e9] < 1e-4
+
+
+def test_line_spectrum_refuses_a_short_or_garbled_record():
+    time = np.linspace(0.0, 10e-9, 1001)
+    with pytest.raises(ValueError):
+        line_spectrum(time, np.ones(1001), 20e-9)
+    with pytest.raises(ValueError):
+        line_spectrum(time, np.ones(1000), 5e-9)
+    values = np.ones(1001)
+    values[3] = np.inf
+    with pytest.raises(ValueError):
+        line_spectrum(time, values, 5e-9)
+    with pytest.raises(ValueError):
+        line_spectrum(time, np.ones(1001), 0.0)

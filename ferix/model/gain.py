@@ -100,6 +100,15 @@ SIGNAL_PATH = "\n".join([
 ])
 
 
+# The detector and the test clock load the IF in receive mode. The comparator only loads
+# the detector, so it is left out.
+IF_LOADS = "\n".join([
+    f"vvtarget vtarget 0 {decks.VTARGET}",
+    "xdet vdd vss ifp ifn vtarget vss vss ib_det detp detn detector",
+    "xclk vdd vss ifp ifn vss ib_clk clk testclk",
+])
+
+
 def simulate_norton(corner):
     """Norton equivalent at the collectors for every trim code, quad at rest."""
     lines = [
@@ -161,11 +170,7 @@ def simulate_switching(corner, code=REFERENCE_CODE):
         decks.supplies(),
         SIGNAL_PATH,
         decks.code_bits(code),
-        # the detector and the test clock load the IF in receive mode; the comparator
-        # only loads the detector, so it is left out
-        f"vvtarget vtarget 0 {decks.VTARGET}",
-        "xdet vdd vss ifp ifn vtarget vss vss ib_det detp detn detector",
-        "xclk vdd vss ifp ifn vss ib_clk clk testclk",
+        IF_LOADS,
         decks.rf_source(SWITCHING_DBM),
         decks.lo_source(),
         decks.if_load(),
