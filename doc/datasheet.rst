@@ -107,3 +107,260 @@ after the settling time, 20.9 us in all. The target gain is
     G_target = 20 log10(sqrt(2) vtarget / (10 V_test))
 
 with V_test the available peak voltage of the test tone (14.1 mV at -30 dBm).
+
+Results
+-------
+
+Every figure below comes from CI's run of commit cc424ce on a clean clone (``.ci/run``
+with an empty HOME), which ran ``signoff run`` on signoff/ferix_core.toml and
+signoff/ferix.toml whole. ferix_core (the LNA pair, couplers, folding sources, quad and
+IF load) is simulated as extracted from its layout in every bench, and the other blocks
+as schematics. "Extracted" in the source column means such a run, "transistors" a run
+in which the row names the whole circuit, and "model" the Python model built from block
+runs of that same bench at its own corner. Rows with mismatch give the three fixed-seed
+samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source, bench
+   * - Conversion gain, trimmed
+     - 11 to 14 dB
+     - 12.55 (code 9)
+     - 12.27 (code 25)
+     - 12.43 (code 3)
+     - extracted, cg
+   * - S11, 24.0 to 24.25 GHz
+     - at most -8 dB
+     - -15.91
+     - -11.00
+     - -15.00
+     - extracted, sparam
+   * - LNA noise figure (.noise)
+     - at most 5 dB
+     - 2.74
+     - 2.22
+     - 3.39
+     - extracted, noise
+   * - Gain drop at -25 dBm
+     - at most 1 dB
+     - 0.33
+     - 0.73
+     - 0.18
+     - extracted, compression
+   * - LO-to-RF isolation
+     - at least 30 dB
+     - 52.98, 64.01, 72.37
+     -
+     -
+     - extracted, isolation
+   * - Detector tracking
+     - at most 1 dB
+     - unmet: 0.95, 2.03, 2.84
+     -
+     -
+     - transistors, tracking
+   * - Power
+     - at most 20 mW
+     - 9.15 mW
+     -
+     -
+     - transistors, power
+   * - DSB noise figure (stretch)
+     - at most 8 dB
+     - 7.67
+     - 6.54
+     - unmet: 8.86
+     - model, budget
+   * - Untrimmed gain, code 16 (stretch)
+     - 11.5 to 14.5 dB
+     - 13.48
+     - unmet: 11.23
+     - unmet: 14.95
+     - transistors, receive
+   * - Receive at code 16
+     - 11 to 14 dB (tt)
+     - 13.48
+     -
+     -
+     - transistors, receive
+   * - Self-trim, gain at its code
+     - 11 to 14 dB
+     - 12.02 (code 7)
+     - 12.24 (code 28)
+     - 11.92 (code 2)
+     - transistors, selftrim
+   * - CMFB phase margin
+     - at least 45 deg
+     - 65.6
+     - 64.9
+     - 70.9
+     - extracted, cmfb_loop
+   * - Bias start-up, 10 us ramp
+     - at most 5 us
+     - 0.00
+     - 0.02
+     - 0.51
+     - transistors, startup
+   * - Model against transistors (gain)
+     - at most 1 dB
+     - 0.08
+     - 0.16
+     - 0.06
+     - model and extracted, cg
+   * - Trim logic bench, reset test
+     - 0 failures, 0 unknowns
+     - 0, 0
+     -
+     -
+     - Icarus, logic
+   * - Trim logic setup slack, 100 MHz
+     - at least 0 ns
+     - 3.166 (slow and fast Liberty)
+     -
+     -
+     - routed, flow
+   * - Trim logic hold slack
+     - at least 0 ns
+     - 0.075
+     -
+     -
+     - routed, flow
+   * - Trim logic route and DRC violations
+     - 0
+     - 0
+     -
+     -
+     - routed, flow
+   * - Bias start-up, 100 ns step (own)
+     - at most 5 us
+     - 0.35
+     - 0.20
+     - 0.26
+     - transistors, startup
+   * - RF common-mode resistance (own)
+     - at least 0 ohm
+     - 0.044
+     - 0.040
+     - 0.048
+     - extracted, cm_stability
+   * - LNA stability factor mu (own)
+     - at least 1
+     - 1.040
+     - 1.041
+     - 1.042
+     - extracted, sparam
+   * - Core port balance (own)
+     - at most 2 %
+     - 0.087
+     - 0.086
+     - 0.093
+     - extracted, core_balance
+
+The start-up figure at tt is 0.00 us because the beta-multiplier's current is within 5 %
+of its operating value by the time the supply reaches 90 % of its ramp.
+
+Detector tracking is unmet. The gain read through the detector is 0.95 to 2.84 dB from
+the gain on the IF waveform in the three samples, against 1 dB, after three recorded
+attempts (Design failures). The self-trim still lands every corner inside 11 to 14 dB
+without mismatch, but a part whose detector and comparator draw the offsets of sample 3
+needs an IF amplitude 2.8 dB above the target's before its comparator trips, so it would
+trim about 2.8 dB high, above 14 dB, and its in_range strobe would not see it. The two
+stretch rows are unmet as given.
+
+Model and transistors
+---------------------
+
+The model's figures come from block runs of each bench (Verification, Benches), and stand
+beside the transistor figures of the same bench, corner and code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gain at the trimmed code, model / extracted, dB
+     - 12.47 / 12.55
+     - 12.44 / 12.27
+     - 12.37 / 12.43
+   * - Gain drop at -25 dBm, model / extracted, dB
+     - 0.33 / 0.33
+     - 0.72 / 0.73
+     - 0.18 / 0.18
+   * - Input 1 dB compression point, model, dBm
+     - -20.1
+     - -23.6
+     - -17.3
+   * - LO power at the RF port, model / extracted, dBm
+     - -51.2 / -53.0, -71.8 / -64.0, -72.3 / -72.4
+     -
+     -
+   * - LNA noise figure (.noise), dB
+     - 2.74
+     - 2.22
+     - 3.39
+   * - Mixer's added noise factor (.noise estimate)
+     - 3.96
+     - 2.84
+     - 5.51
+   * - DSB noise figure, model, dB
+     - 7.67
+     - 6.54
+     - 8.86
+
+The quad sets the compression. At -25 dBm the LNA's part is at most 0.05 dB at every corner
+(it expands slightly at ss_cold), and the rest is the quad's. The LO leakage model meets
+the transistors within 2 dB in samples 1 and 3. In sample 2 its differential and
+common-mode paths nearly cancel in the AC run with the quad at rest, and it reads 7.8 dB
+low. The noise budget is an estimate from .noise, because ngspice has no periodic noise
+analysis. It holds the quad static in each switching state, which keeps the white noise
+of the folding sources and sinks but leaves out the switches' noise during the
+transitions and the LO buffer's noise at the LO harmonics.
+
+Plots
+-----
+
+The plots are made by ``make plots`` (doc/plots.py) from the same run.
+
+.. image:: plots/gain_against_code.png
+
+Conversion gain against trim code. Lines are the model at each corner, and the markers are
+the extracted transistors at the code the search picks against the model (cg), at the
+default code 16 (receive) and at the code that the self-trim found on the transistors
+(selftrim). The shaded band is 11 to 14 dB.
+
+.. image:: plots/s11.png
+
+S11 of the RF port at the trimmed code. The shaded band is the specification's 24.0 to
+24.25 GHz.
+
+.. image:: plots/gain_against_power.png
+
+Conversion gain against input power at the trimmed code. Lines are the model, markers the
+extracted transistors at -45 and -25 dBm.
+
+.. image:: plots/lo_spectrum.png
+
+Power delivered into the RF source's two 50 ohm halves with the LO at 0 dBm and no RF, at
+tt with each mismatch sample. The 24.0 GHz line sets the isolation row, and the largest
+line is the LO's second harmonic at 48 GHz, at -38 dBm, outside the receive band.
+
+Layout
+------
+
+.. image:: ferix_core_layout.png
+
+ferix_core covers 6817 um2. The LNA pair is one row ABBA ABBA with its neutralising dummies
+at the ends, the quad is mirrored about the cell's axis, and the folding sources and IF
+sinks are interleaved on that axis. DRC is clean, and LVS matches its 30 devices and 16
+ports against circuits/core.sp (signoff/ferix_core.toml). The trim logic is a routed block
+of 199 cells on 17,664 um2 from the kit's stock OpenROAD flow.

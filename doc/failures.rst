@@ -205,3 +205,16 @@ instead of 500 ps (4 of 40 stopped), a larger clock-wire capacitance (4 of 40) a
 trapezoidal integration (3 of the 6 that had stopped) did not cure it. Fix: the ramp runs
 at reltol 1e-4. None of 46 runs stopped then, the 6 that had stopped among them, at about
 20 s of CPU a ramp.
+
+Double-sideband noise figure over the stretch limit at ff_hot
+-------------------------------------------------------------
+The model's Friis budget gives 8.86 dB at ff_hot against the stretch row's 8 dB, and 7.67
+and 6.54 dB at tt and ss_cold (budget, model on the extracted core, CI). The LNA adds a
+noise factor of 1.18 there (3.39 dB), and the mixer and IF load add 5.51 referred to the
+antenna port, so the mixer sets the miss. At tt about 55 % of the mixer's IF density is
+the folding sources, 33 % the IF sinks and 12 % the rppd IF load (scratch contribution
+run). At ff_hot the trim picks code 3, the lowest LNA current, so the collector gain that
+divides the mixer's noise is lowest where the devices are hottest. The folding sources
+and IF sinks are drawn for about 0.25 V of headroom in the 1.14 V stack, so they run at a
+high transconductance per ampere and carry the current noise that goes with it. This is
+from the design, not from a run that changed them. No design attempt is recorded yet. The row is a stretch row and gates nothing. It stays in signoff/pending.

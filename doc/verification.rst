@@ -319,11 +319,11 @@ Design failures), so the gain runs settle for 10 ns.
 Run time
 --------
 
-The CPU time of each bench comes from CI's whole run on a clean clone of this landing
-(``.ci/run``, 8 cores). The processes of each bench were read every 2 s while it ran, and
-the command benches that had finished before the reading started were timed again alone
-in the same clone with the same seeds. The reading undercounts by about 3 % against
-``time`` on the repeated benches.
+The CPU time of each bench comes from CI's whole run on a clean clone of commit cc424ce
+(``.ci/run`` with an empty HOME, 8 cores). The processes of each bench were read every 2 s
+while it ran, which undercounts by a few per cent, because a process's last seconds fall
+between readings. The flow was timed alone afterwards in the same clone
+(``/usr/bin/time make flow``), because it ran before the readings started.
 
 .. list-table::
    :header-rows: 1
@@ -333,49 +333,57 @@ in the same clone with the same seeds. The reading undercounts by about 3 % agai
      - CPU minutes
    * - selftrim
      - 3 corners
-     - 86.1
+     - 79.8
    * - compression
-     - 3 corners
-     - 12.8
+     - 3 corners, with the model's compression runs
+     - 19.5
    * - tracking
      - 3 samples at tt
-     - 11.6
+     - 11.5
    * - cg
      - 3 corners
-     - 7.9
+     - 7.8
    * - isolation
-     - 3 samples at tt
-     - 7.4
+     - 3 samples at tt, with the model's leakage runs
+     - 7.7
    * - receive
      - 3 corners
      - 5.1
+   * - budget
+     - 3 corners
+     - 4.5
    * - sparam
      - 3 corners
      - 3.5
    * - noise
      - 3 corners
-     - 3.5
+     - 3.3
    * - power
      - tt
+     - 1.8
+   * - planted faults of signoff/ferix.toml
+     - with the couplers fault's layout build
      - 1.6
-   * - couplers_at_first_estimate
-     - receive at tt, with its layout build
-     - 1.7
-   * - cmfb_loop, startup, cm_stability, logic, the other two faults
+   * - make flow (OpenROAD flow of the trim logic)
+     - slow and fast Liberty
+     - 1.2
+   * - cmfb_loop, startup, cm_stability, logic, flow
      -
-     - under 0.3 together
+     - under 0.1 together
    * - signoff/ferix_core.toml (DRC, LVS, extraction, core_balance, its fault)
      -
      - under 0.3
 
-The whole ``.ci/run``, the pytest suite, the builds and both configurations, took
-148 CPU minutes (8797 s user and 78 s system) and 39 minutes on 8 cores, so it stays
-inside the 150 minute aim and two cores finish it in about 75 minutes plus what the
-three self-trim runs wait for each other. The self-trim run holds most of it: 480 ns of
-the whole circuit with the trim logic at 1 ps steps, 29 CPU minutes a corner. The five trial
-bits and the two window strobes take three 50 MHz state clocks each, 420 ns, and the gain
-is read over the last two IF periods after done, so the run cannot be shortened much
-without cutting the search.
+The whole ``.ci/run``, the pytest suite, the builds, the flow and both configurations,
+took 150 CPU minutes (8904 s user and 91 s system) and 39 minutes on 8 cores, so it stays
+inside the 200 minute limit and at the 150 minute aim. Two cores would finish it in about
+75 minutes plus what the three self-trim runs wait for each other. The self-trim run holds
+over half of it: 480 ns of the whole circuit with the trim logic at 1 ps steps, 25 to 28
+CPU minutes a corner. The five trial bits and the two window strobes take three 50 MHz
+state clocks each, 420 ns, and the gain is read over the last two IF periods after done,
+so the run cannot be shortened much without cutting the search. Every bench that trims
+against the model makes the model's gain runs again at its own corner, about 1 CPU minute
+each time, because no figure is carried between benches.
 
 The levers that brought it there are in the design review under E1. The largest was
 ngspice's cut of the truncation tolerance to 1 for the whole circuit when any XSPICE

@@ -46,13 +46,17 @@ transistor's fingers. The GDS and the extraction stay in build/ and are not comm
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives the ports, operating conditions and modes, every
+figure at every corner with its source, the model beside the transistors, and the main
+curves.
+
 Every figure below comes from CI's whole `signoff run` of both configurations on a clean
-clone of this landing, which ended SIGNOFF PASS for signoff/ferix_core.toml and SIGNOFF
+clone of commit cc424ce, which ended SIGNOFF PASS for signoff/ferix_core.toml and SIGNOFF
 OPEN for signoff/ferix.toml, open only on the rows of signoff/pending. ferix_core is
 simulated as extracted from its layout in every bench, and the other cells as schematics
 (transistors). The worst figure over tt, ss_cold and ff_hot is given with its corner.
-Rows with mismatch samples are judged on three fixed-seed samples at tt. After that run only the documents and the `make` target
-changed.
+Rows with mismatch samples are judged on three fixed-seed samples at tt. After that run
+only the documents and the plots changed.
 
 | Row | Limit | Worst figure | Bench, source |
 |---|---|---|---|
@@ -63,7 +67,7 @@ changed.
 | lo_rf_isolation | at least 30 dB | 52.98 dB (tt, sample 1) | isolation, extracted core |
 | detector_tracking | at most 1 dB | unmet: 2.84 dB (tt, sample 3); 0.95 to 2.84 | tracking, extracted core |
 | power | at most 20 mW (tt) | 9.15 mW | power, extracted core |
-| dsb_noise_figure (stretch) | at most 8 dB | not built | budget, model |
+| dsb_noise_figure (stretch) | at most 8 dB | unmet: 8.86 dB (ff_hot); 6.54 to 8.86 | budget, model (.noise estimate) |
 | untrimmed_spread (stretch) | 11.5 to 14.5 dB | unmet: 11.23 dB (ss_cold), 14.95 dB (ff_hot); 13.48 (tt) | receive, extracted core |
 | receive_typical | 11 to 14 dB (tt) | 13.48 dB | receive, extracted core |
 | selftrim | 11 to 14 dB | 11.92 dB (ff_hot); 11.92 to 12.24, done and in_range high | selftrim, extracted core |
@@ -72,15 +76,20 @@ changed.
 | bias_startup_step (own) | at most 5 us | 0.35 us (tt) | startup, transistors |
 | model_agreement | at most 1 dB | 0.16 dB (ss_cold) | cg, model against extracted core |
 | logic_bench, logic_reset | 0 | 0, 0 | logic, Icarus |
-| flow rows | slack at least 0, no violation | not built | flow |
+| flow_setup_slack | at least 0 ns | 3.166 ns (slow and fast Liberty, 5 % derate) | flow, routed trim logic |
+| flow_hold_slack | at least 0 ns | 0.075 ns | flow, routed trim logic |
+| flow_route | 0 | 0 | flow, routed trim logic |
 | lna_common_mode_stability (own) | at least 0 ohm | +0.040 ohm (ss_cold) | cm_stability, extracted core |
 | lna_stability (own) | mu at least 1 | 1.040 (tt) | sparam, extracted core |
 | core_balance (own, ferix_core) | at most 2 % | 0.093 % (ff_hot) | core_balance, extracted core |
 
-The drawn core has no DRC violation, and LVS matches its 30 devices and 16 ports against
-circuits/core.sp. It covers 6817 um2 and its extraction adds 222 fF of wiring. The trim
-search against the model picked code 9 at tt, 25 at ss_cold and 3 at ff_hot for the cg
-bench, and the self-trim run on the transistors found 7, 28 and 2.
+The model tracks the transistors at the trimmed code within 0.16 dB in gain and 0.01 dB in
+the gain drop at -25 dBm, and puts the input 1 dB compression point at -23.6 dBm at
+ss_cold, -20.1 dBm at tt and -17.3 dBm at ff_hot. The drawn core has no DRC violation,
+and LVS matches its 30 devices and 16 ports against circuits/core.sp. It covers 6817 um2
+and its extraction adds 222 fF of wiring. The trim search against the model picked code 9
+at tt, 25 at ss_cold and 3 at ff_hot for the cg bench, and the self-trim run on the
+transistors found 7, 28 and 2.
 
 The same benches at the crossings of the specification's ranges, and each bench's CPU
 time, are in doc/verification.rst. Rows not met, and parts of the specification not built
@@ -91,19 +100,23 @@ yet, are listed in signoff/pending.
 Two commands set up and run everything:
 
     make          # builds the trim logic and the drawn core, runs the receiver at tt and prints its table
-    make test     # CI's check: the pytest suite, then `signoff run` of signoff/ferix_core.toml and signoff/ferix.toml in full
+    make test     # CI's check: the pytest suite, then the trim logic through the OpenROAD flow, then `signoff run` of signoff/ferix_core.toml and signoff/ferix.toml in full
 
 They need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with XSPICE and OSDI, Icarus
-Verilog 13, KLayout, Magic and Netgen, Python 3 with numpy and pytest, and `signoff`, the
-project's sign-off command.
+Verilog 13, KLayout, Magic and Netgen, OpenROAD and Yosys with OpenROAD-flow-scripts in
+`FLOW_HOME`, Python 3 with numpy, scipy, PyYAML and pytest, and `signoff`, the project's
+sign-off command.
 signoff runs every bench at every corner and holds each figure to the specification; its
 last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs what is
 missing and runs `make test`.
 
-The Python package `ferix` holds the model (`ferix.model`), the trim search run against it
-(`ferix.trim`), and the measurements that the benches use (`ferix.measure`). The benches
-are in `benches/`, the Icarus testbench of the trim logic in `tests/logic/`, and the
-planted faults in `tests/faults/`.
+The Python package `ferix` holds the model (`ferix.model`: gain against trim code,
+compression, the Friis noise budget and LO leakage, each from block runs), the trim
+search run against it (`ferix.trim`), and the measurements that the benches use
+(`ferix.measure`). The benches are in `benches/`, the Icarus testbench of the trim logic
+in `tests/logic/`, the OpenROAD flow of the trim logic in `flow/` (`make flow`), and the
+planted faults in `tests/faults/`. `make plots` draws the datasheet's plots from the last
+whole run of signoff/ferix.toml and needs matplotlib.
 
 `make crossings` runs the short benches once at the crossings of the specification's
 ranges, outside CI. The design review is in doc/design_review.rst, the design failures met
