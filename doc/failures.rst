@@ -119,8 +119,8 @@ between the detector and replica pairs moves the cells' current as much as a 1 d
 of IF power near the 60 mV test level. The bench now steps 4 dB either side. At tt it
 then read 1.13 and 1.19 dB high on two samples, and the third still did not bracket the
 balance. The bench now takes the balance at the comparator's decision (see the design
-review, D3), and on the extracted core it reads this detector 0.95 to 2.84 dB high on the
-three samples at tt (tracking, CI), and 0.83 to 3.77 dB over three samples at each corner,
+review, D3). On the extracted core this detector's balance lies 0.95 to 2.84 dB above the
+IF amplitude on the three samples at tt, so it reads the gain that much low (tracking, CI), and 0.83 to 3.77 dB over three samples at each corner,
 worst at ff_hot (tracking, scratch run).
 
 Detector tracking with larger squarers (attempt 2, unmet)
