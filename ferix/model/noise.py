@@ -43,6 +43,18 @@ SOURCE_OHM = 2 * decks.SOURCE_OHM
 SOURCE_DENSITY = BOLTZMANN * T0 * SOURCE_OHM
 
 
+# One source drives both halves through noiseless VCVS, so .noise refers the output to
+# the differential EMF. The 50 ohm halves are noiseless, and the source's noise at T0 is
+# put in by hand, because the bench temperature is not T0.
+QUIET_SOURCE = [
+    "vin in 0 dc 0 ac 1",
+    "erfp srfp 0 in 0 0.5",
+    "erfn srfn 0 in 0 -0.5",
+    f"rrfp srfp rfp {decks.SOURCE_OHM} noisy=0",
+    f"rrfn srfn rfn {decks.SOURCE_OHM} noisy=0",
+]
+
+
 def _finite_array(values, name):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1 or array.size == 0:
@@ -103,17 +115,10 @@ def noise_figure_db(factor):
 
 def lna_noise_factor(corner, code):
     """F_lna at 24.1 GHz from .noise of ferix_analog to the collectors, quad at rest."""
-    # One source drives both halves through noiseless VCVS, so .noise refers the output
-    # to the differential EMF. The 50 ohm halves are noiseless and their T0 noise is
-    # added here, because the bench temperature is not T0.
     lines = [
         decks.supplies(),
         decks.analog_top(code),
-        "vin in 0 dc 0 ac 1",
-        "erfp srfp 0 in 0 0.5",
-        "erfn srfn 0 in 0 -0.5",
-        f"rrfp srfp rfp {decks.SOURCE_OHM} noisy=0",
-        f"rrfn srfn rfn {decks.SOURCE_OHM} noisy=0",
+        *QUIET_SOURCE,
         f"rlop lop 0 {decks.SOURCE_OHM}",
         f"rlon lon 0 {decks.SOURCE_OHM}",
         decks.if_load(),
@@ -146,11 +151,7 @@ def mixer_noise_density(corner, code, gate_swing):
         "vdet_bias vdd ib_det 0.5",
         "vclk_bias ib_clk 0 0.5",
         decks.code_bits(code),
-        "vin in 0 dc 0 ac 1",
-        "erfp srfp 0 in 0 0.5",
-        "erfn srfn 0 in 0 -0.5",
-        f"rrfp srfp rfp {decks.SOURCE_OHM} noisy=0",
-        f"rrfn srfn rfn {decks.SOURCE_OHM} noisy=0",
+        *QUIET_SOURCE,
         # Both gates follow vgq with equal and opposite offsets, so the two gate resistors
         # draw no net current from vgq.
         "egp gp_rest 0 vgq 0 1",
