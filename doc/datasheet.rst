@@ -62,11 +62,14 @@ The ports are those of the top cell ``ferix`` in circuits/ferix.sp.
        a tester force line.
    * - code0 to code4
      - output
-     - The code found by the last search (CMOS levels).
+     - The code found by the search (CMOS levels), valid while test_en is high. It clears
+       to 0 when test_en falls or rst_n goes low.
    * - done, in_range
      - output
      - done goes high when the search ends. in_range is high when the gain at the code
-       found lies within 1.5 dB of the target.
+       found lies within 1.5 dB of the target. On a slow part searched at 125 C and
+       1.14 V it stays low at the top code although the gain there is inside the window.
+       Both clear to 0 when test_en falls or rst_n goes low.
 
 Operating conditions
 --------------------
@@ -95,11 +98,12 @@ Modes
 
 In receive mode (test_en low) the trim DAC takes its code straight from trim0 to trim4,
 with no clock, and the detector, comparator and test clock are idle. The system sets the
-trim code that production test found.
+trim code that production test found, read from code0 to code4 before test_en falls.
 
 In production test the tester supplies only a CW tone at -30 dBm and the LO, and holds
-vtarget. With test_en and rst_n high, the limiter on the IF turns the 100 MHz tone into
-the test clock, and the logic waits 2048 test clocks for the tone and bias to settle.
+vtarget. Production test runs at 27 C and 1.2 V. With test_en and rst_n high, the
+limiter on the IF turns the 100 MHz tone into the test clock, and the logic waits 2048
+test clocks for the tone and bias to settle.
 Through that wait it holds the detector's input: the IF inputs are shorted ahead of the
 detector's couplers and the squarer gates are clamped to the divider's centre, so the
 common-mode step of the receiver's start never reaches them. It then runs a

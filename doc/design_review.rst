@@ -267,7 +267,8 @@ Review of the second landing
 
 The second landing was read again and run outside CI: CI's three samples at tt through the
 self-trim, thirty samples through the isolation bench, and the stability sweeps past
-100 GHz. Cases G1 to G7 come from those runs.
+100 GHz. Cases G1 to G7 come from those runs, and G8 from a later scratch self-trim run
+and a reading of the trim logic.
 
 .. list-table::
    :header-rows: 1
@@ -341,3 +342,9 @@ self-trim, thirty samples through the isolation bench, and the stability sweeps 
        timepoint, under ngspice's breakpoint tolerance. The step limit and the logic's
        delays are multiples of 2^-70 s, so every sum is exact.
      - selftrim at every corner, make selftrim-samples, tests/test_event_grid.py.
+   * - G8
+     - A slow part at 125 C and 1.14 V searches to code 31, in_range low; code pins
+       clear when test_en falls.
+     - minor
+     - Datasheet: test at 27 C, 1.2 V; pins valid while test_en is high.
+     - Scratch self-trim run; rtl/trim_sar.sv.
