@@ -393,7 +393,7 @@ top. The four squarers share one common-centroid array of sixteen units in two r
 their own n-well on the common source, and the comparator's preamp and latch input pairs
 are smaller arrays of the same kind. Every other pair, from the couplers, input and gate
 resistors, clamps and loads to the divider's tap segments and the latch, is mirrored about
-the cell's axis. Of its 864 fF of extracted wiring, each p and n net from the IF inputs to
+the cell's axis. Of its 865 fF of extracted wiring, each p and n net from the IF inputs to
 the latch's outputs carries the same capacitance as its partner within 0.13 fF, and the
 inverters that drive the set-reset latch within 0.38 fF (make layout, read from the
 extraction). DRC is clean, and LVS matches its 90 devices and 11 ports against

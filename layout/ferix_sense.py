@@ -494,6 +494,15 @@ for t in (-1, 1):
     label("Metal3", "ifp" if t < 0 else "ifn", t * 4.5, far)
 box("Metal1", -0.9, short_y - 0.49, 0.9, short_y - 0.23)
 
+# a substrate tie just above the short, whose far end would otherwise lie 21 um from the one under
+# the couplers (the kit's rule LU.b allows 20 um from every part of an n diffusion), on vss down
+# mirrored Metal4 lines to that tie's rail, each line crossing one input track
+tie_y = short_y + 10.9
+place("ptap1", {"w": "5u", "l": "0.78u"}, -2.5, tie_y - 0.39)
+for t in (-1, 1):
+    via(t * 2.0, tie_y, 1, 4)
+    wire(4, 0.4, (t * 2.0, tie_y), (t * 2.0, VSS_Y))
+
 # gate resistors, straight pieces a side from the centre tap on the axis up to the bottom plate
 # at the channel's edge
 gate_y = short_y + 13.2

@@ -98,7 +98,7 @@ the gain drop at -25 dBm, and puts the input 1 dB compression point at -23.5 dBm
 ss_cold, -20.1 dBm at tt and -17.2 dBm at ff_hot. Both drawn cells have no DRC violation.
 LVS matches the core's 30 devices and 16 ports against circuits/core.sp, and the sense
 path's 90 devices and 11 ports against circuits/sense.sp. The core covers 6817 um2 and its
-extraction adds 222 fF of wiring; the sense path covers 24,249 um2 and adds 864 fF. The
+extraction adds 222 fF of wiring; the sense path covers 24,249 um2 and adds 865 fF. The
 trim search against the model picked code 9 at tt, 25 at ss_cold and 3 at ff_hot for the
 cg bench, and the self-trim run on the transistors found 9, 31 and 3.
 
