@@ -121,7 +121,7 @@ with V_test the available peak voltage of the test tone (14.1 mV at -30 dBm).
 Results
 -------
 
-Every figure below comes from CI's run of commit 251af21 on a clean clone (``.ci/run``
+Every figure below comes from CI's run of commit cf0fc7b on a clean clone (``.ci/run``
 with an empty HOME), which ran ``signoff run`` on signoff/ferix_core.toml,
 signoff/ferix_sense.toml and signoff/ferix.toml whole. ferix_core (the LNA pair, couplers,
 folding sources, quad and IF load) and ferix_sense (the detector, its replica and the
@@ -396,5 +396,5 @@ resistors, clamps and loads to the divider's tap segments and the latch, is mirr
 the cell's axis. Of its 865 fF of extracted wiring, each p and n net from the IF inputs to
 the latch's outputs carries the same capacitance as its partner within 0.13 fF, and the
 inverters that drive the set-reset latch within 0.38 fF (make layout, read from the
-extraction). DRC is clean, and LVS matches its 90 devices and 11 ports against
+extraction). DRC is clean, and LVS matches its 86 devices and 11 ports against
 circuits/sense.sp (signoff/ferix_sense.toml).

@@ -173,8 +173,8 @@ Without mismatch it reads 0.043 dB (tt), 0.099 dB (ss_cold) and 0.152 dB (ff_hot
 the IF waveform (scratch runs of tracking), and the self-trim ends at 12.468 dB (tt,
 code 9), 12.425 dB (ss_cold, code 31) and 12.394 dB (ff_hot, code 3), within 0.08 dB of
 the 12.47 dB target (selftrim, CI), with ferix_core and ferix_sense extracted. Over mismatch it misses. Ten samples at tt read 0.075 to 1.263 dB,
-two of them over 1 dB; three at ss_cold 0.231 to 0.877 dB; three at ff_hot 0.849 to
-2.460 dB, two over 1 dB (make tracking-samples). CI's three samples at tt read 0.439 to
+two of them over 1 dB; three at ss_cold 0.231 to 0.877 dB; three at ff_hot 0.850 to
+2.459 dB, two over 1 dB (make tracking-samples). CI's three samples at tt read 0.439 to
 1.263 dB. Cause: the two parts of the error are as large as each other. The detector's
 output difference at no IF moves by up to 4.7 mV from its nominal -26.2 mV over the ten
 samples at tt (2.7 mV sigma), and the square law gives only about 5.5 mV of that

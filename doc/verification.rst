@@ -354,8 +354,7 @@ Detector tracking over more samples
 
 ``make tracking-samples`` runs the tracking bench, outside CI, on ten fixed-seed mismatch
 samples at tt and three at each of ss_cold and ff_hot, with ferix_core and ferix_sense
-extracted as committed (the target's two commands; the one at tt was run again after the
-extraction dropped its two inert dummies, which changes the mismatch draws). Samples 1 to
+extracted as committed (the target's two commands, run on commit cf0fc7b). Samples 1 to
 3 at tt are CI's and give CI's figures. The error is the gain read through the detector less the gain on the IF
 waveform; the row holds its size to at most 1 dB. Without mismatch the same bench reads
 +0.043 dB at tt (code 9), +0.099 dB at ss_cold (code 25) and +0.152 dB at ff_hot
@@ -405,7 +404,7 @@ comparator's threshold at -0.25, -0.2 and -0.4 mV.
      - -27.6
      - -1.15
      - 12.46
-     - 12.59
+     - 12.58
      - +0.13
    * - tt, 6
      - 8
@@ -533,9 +532,9 @@ Self-trim over mismatch samples
 -------------------------------
 
 ``make selftrim-samples`` runs the self-trim bench, outside CI, on CI's three fixed-seed
-mismatch samples at tt, with ferix_core and ferix_sense extracted. Its run with the
-search as committed (``signoff sim signoff/ferix.toml selftrim --corner tt --samples 3
--j 3``) ended every sample with done and in_range high:
+mismatch samples at tt, with ferix_core and ferix_sense extracted. Its run on commit
+cf0fc7b (``signoff sim signoff/ferix.toml selftrim --corner tt --samples 3 -j 3``) ended
+every sample with done and in_range high:
 
 .. list-table::
    :header-rows: 1

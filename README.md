@@ -57,15 +57,15 @@ figure at every corner with its source, the model beside the transistors, and th
 curves.
 
 Every figure below comes from CI's whole `signoff run` of the three configurations on a
-clean clone of commit 251af21 (`.ci/run` with an empty HOME), which ended SIGNOFF PASS for
-signoff/ferix_core.toml and signoff/ferix_sense.toml and SIGNOFF OPEN for
-signoff/ferix.toml, open only on the rows of signoff/pending. ferix_core (the LNA pair,
-couplers, folding sources, quad and IF load) and ferix_sense (the detector, its replica
-and the comparator) are simulated as extracted from their layouts in every bench, and the
-other cells as schematics (transistors). The worst figure over tt, ss_cold and ff_hot is
-given with its corner. Rows with mismatch samples are judged on three fixed-seed samples
-at tt. After that run only the documents, the plots made from it and the reasons written in
-signoff/pending changed.
+clean clone of commit cf0fc7b beside the lock (`.ci/run` with an empty HOME), which matched
+the lock and ended SIGNOFF PASS for signoff/ferix_core.toml and signoff/ferix_sense.toml
+and SIGNOFF OPEN for signoff/ferix.toml, open only on the rows of signoff/pending.
+ferix_core (the LNA pair, couplers, folding sources, quad and IF load) and ferix_sense (the
+detector, its replica and the comparator) are simulated as extracted from their layouts in
+every bench, and the other cells as schematics (transistors). The worst figure over tt,
+ss_cold and ff_hot is given with its corner. Rows with mismatch samples are judged on three
+fixed-seed samples at tt. After that run only the documents, the plots made from it and one
+figure in a reason in signoff/pending changed.
 
 | Row | Limit | Worst figure | Bench, source |
 |---|---|---|---|
@@ -97,7 +97,7 @@ The model tracks the transistors at the trimmed code within 0.16 dB in gain and 
 the gain drop at -25 dBm, and puts the input 1 dB compression point at -23.5 dBm at
 ss_cold, -20.1 dBm at tt and -17.2 dBm at ff_hot. Both drawn cells have no DRC violation.
 LVS matches the core's 30 devices and 16 ports against circuits/core.sp, and the sense
-path's 90 devices and 11 ports against circuits/sense.sp. The core covers 6817 um2 and its
+path's 86 devices and 11 ports against circuits/sense.sp. The core covers 6817 um2 and its
 extraction adds 222 fF of wiring; the sense path covers 24,249 um2 and adds 865 fF. The
 trim search against the model picked code 9 at tt, 25 at ss_cold and 3 at ff_hot for the
 cg bench, and the self-trim run on the transistors found 9, 31 and 3.
